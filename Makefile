@@ -1,0 +1,44 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all tables netlists stimulus cases generated sim checkerboard test pytest signoff clean
+
+all: generated tables
+
+tables:
+	$(PYTHON) -m biolat.tables --out build/tables
+
+netlists:
+	$(PYTHON) -m biolat.netlist --out cells
+
+stimulus:
+	$(PYTHON) -m biolat.stimulus --out benches
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+# Generated files are committed; rebuilding them must change nothing.
+generated: netlists stimulus cases
+	git diff --exit-code -- cells benches tests/cases
+
+sim: generated
+	signoff sim signoff/biolat.toml read --corner tt
+
+checkerboard: generated
+	signoff sim signoff/biolat.toml checkerboard --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: generated
+	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

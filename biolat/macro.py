@@ -1,0 +1,129 @@
+"""Judging the macro benches' records cycle by cycle."""
+
+import os
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from biolat import measure, stimulus
+
+SLICES = stimulus.BITS
+EARLY_SAMPLE_NS = 4.0
+LATE_SAMPLE_NS = 9.8
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def column(record, name):
+    try:
+        return record[name]
+    except KeyError:
+        raise measure.MeasureError(f"the record has no column {name}") from None
+
+
+@dataclass
+class Read:
+    cycle: int
+    expected: int
+    correct_bits: int = 0
+    access_ns: list = field(default_factory=list)
+    missing_edges: int = 0
+    data_line_split_mv: list = field(default_factory=list)
+    bitline_split_mv: list = field(default_factory=list)
+
+
+def judge_reads(record, plan, initial, vdd, bitlines=False):
+    """Check every read of a plan against the memory contents it implies."""
+    t = column(record, "time") * 1e9
+    clock = column(record, "v(clk)")
+    outputs = [column(record, f"v(q{b})") for b in range(SLICES)]
+    enable = column(record, "v(xdut.sae)")
+    half = vdd / 2
+    clock_edges = measure.crossings(t, clock, half, "rise")
+    if len(clock_edges) != len(plan):
+        raise measure.MeasureError(f"{len(clock_edges)} clock edges for {len(plan)} cycles")
+
+    reads = []
+    for cycle, word in stimulus.expected_reads(plan, initial).items():
+        read = Read(cycle, word)
+        edge = clock_edges[cycle]
+        window = (t >= edge) & (t <= edge + stimulus.PERIOD_NS)
+        column_address = plan[cycle].address & 3
+
+        for bit in range(SLICES):
+            want = (word >> bit) & 1
+            early = measure.value_at(t, outputs[bit], edge + EARLY_SAMPLE_NS) > half
+            late = measure.value_at(t, outputs[bit], edge + LATE_SAMPLE_NS) > half
+            read.correct_bits += int(early == want and late == want)
+
+            before = measure.value_at(t, outputs[bit], edge) > half
+            if before != want:
+                found = measure.crossings(t[window], outputs[bit][window], half,
+                                          "rise" if want else "fall")
+                if found:
+                    read.access_ns.append(found[0] - edge)
+                else:
+                    read.missing_edges += 1
+
+        sense_edges = measure.crossings(t[window], enable[window], half, "rise")
+        if len(sense_edges) != 1:
+            raise measure.MeasureError(f"cycle {cycle}: SAE rose {len(sense_edges)} times")
+        when = sense_edges[0]
+        for bit in range(SLICES):
+            sign = 1 if (word >> bit) & 1 else -1
+            line = column(record, f"v(xdut.xslice{bit}.dl)")
+            line_bar = column(record, f"v(xdut.xslice{bit}.dlb)")
+            split = measure.value_at(t, line, when) - measure.value_at(t, line_bar, when)
+            read.data_line_split_mv.append(1e3 * sign * split)
+            if bitlines:
+                index = 4 * bit + column_address
+                line = column(record, f"v(xdut.bl{index})")
+                line_bar = column(record, f"v(xdut.blb{index})")
+                split = measure.value_at(t, line, when) - measure.value_at(t, line_bar, when)
+                read.bitline_split_mv.append(1e3 * sign * split)
+        reads.append(read)
+    return reads, clock_edges
+
+
+def summary(reads):
+    access = [a for read in reads for a in read.access_ns]
+    if not access:
+        raise measure.MeasureError("no read moved Q, so no access time was measured")
+    return {
+        "correct_bits": sum(read.correct_bits for read in reads),
+        "missing_edges": sum(read.missing_edges for read in reads),
+        "max_access_ns": max(access),
+        "min_split_mv": min(s for read in reads for s in read.data_line_split_mv),
+    }
+
+
+def quiet_supply_current_ua(record, clock_edges, cycles):
+    """Average supply current between the rising edges that bound the quiet cycles."""
+    t = column(record, "time")
+    current = -column(record, "i(vsupply)")
+    start, stop = clock_edges[cycles.start] * 1e-9, clock_edges[cycles.stop] * 1e-9
+    inside = (t >= start) & (t <= stop)
+    charge = np.trapezoid(current[inside], t[inside])
+    return 1e6 * charge / (t[inside][-1] - t[inside][0])
+
+
+def writes_moving_q(record, plan, clock_edges, vdd):
+    """Write cycles in which any Q output moves by more than a tenth of the supply."""
+    t = column(record, "time") * 1e9
+    moved = 0
+    for cycle, operation in enumerate(plan):
+        if not operation.write or cycle == 0:
+            continue
+        edge = clock_edges[cycle]
+        window = (t >= edge) & (t <= edge + stimulus.PERIOD_NS)
+        for bit in range(SLICES):
+            trace = column(record, f"v(q{bit})")[window]
+            if trace.max() - trace.min() > 0.1 * vdd:
+                moved += 1
+                break
+    return moved

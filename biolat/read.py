@@ -1,0 +1,28 @@
+"""Figures of the read bench: access, splits at enable, supply current, Q hold."""
+
+from biolat import macro, measure, stimulus
+from biolat.postrun import report
+
+
+def figures(folder):
+    record = measure.read_columns(folder / "read.txt")
+    plan = stimulus.read_plan()
+    vdd = macro.supply_voltage()
+    reads, clock_edges = macro.judge_reads(record, plan, stimulus.read_initial(), vdd,
+                                           bitlines=True)
+    overall = macro.summary(reads)
+    drooped = [read for read in reads if plan[read.cycle].droop]
+    return {
+        "access_ns": overall["max_access_ns"],
+        "access_droop_ns": macro.summary(drooped)["max_access_ns"],
+        "split_mv": min(s for read in reads for s in read.bitline_split_mv),
+        "dl_split_mv": overall["min_split_mv"],
+        "idd_ua": macro.quiet_supply_current_ua(record, clock_edges, stimulus.QUIET_CYCLES),
+        "correct_bits": overall["correct_bits"],
+        "missing_edges": overall["missing_edges"],
+        "write_q_moves": macro.writes_moving_q(record, plan, clock_edges, vdd),
+    }
+
+
+if __name__ == "__main__":
+    report(figures)

@@ -1,0 +1,31 @@
+* column_mux
+.subckt column_mux BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 C0 C1 C2 C3 WEN PCH_B DL DLB WBL WBLB VDD VSS
+X0 BL0 BLB0 C0 WEN DL DLB WBL WBLB VDD VSS column_mux_column
+X1 BL1 BLB1 C1 WEN DL DLB WBL WBLB VDD VSS column_mux_column
+X2 BL2 BLB2 C2 WEN DL DLB WBL WBLB VDD VSS column_mux_column
+X3 BL3 BLB3 C3 WEN DL DLB WBL WBLB VDD VSS column_mux_column
+
+* data line precharge
+XPUL DL PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the bitline precharge, the data line swings fully in every write
+XPUR DLB PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XPUL
+XEQ DL PCH_B DLB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the bitline equaliser
+.ends
+
+.subckt column_mux_column BL BLB C WEN DL DLB WBL WBLB VDD VSS
+
+* read select
+XSELP SELECT_B C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS
+XSELN SELECT_B C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only the two read switch gates
+XRL BL SELECT_B DL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; keeps the data-line split at SAE near half the bitline split at ss, 1.62 V, -40 C
+XRR BLB SELECT_B DLB VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as XRL
+
+* write select, C and WEN
+XNP1 WRITE_B C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up, one device suffices
+XNP2 WRITE_B WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up, one device suffices
+XNN1 WRITE_B C STACK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series, doubled for an even edge
+XNN2 STACK WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as its series partner
+XWP WRITE WRITE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns on the two write switches, about 5 fF of gate
+XWN WRITE WRITE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half the PMOS, the fall is not timed
+XWL WBL WRITE BL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; more than the 1.5 um series equivalent of the driver stack, so the driver sets the write current at fs
+XWR WBLB WRITE BLB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XWL
+.ends

@@ -1,0 +1,27 @@
+* input_latch
+.subckt input_latch D EN Q QB VDD VSS
+
+* enable complement
+XNENABLE ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the opening edge is not timed
+XPENABLE ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; its rise shuts the 3 um clocked PMOS
+
+* clocked input inverter
+XPINPUT PULL_UP D VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three times the NMOS, two in series
+XPINPUTCLOCK DATA_B ENB PULL_UP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as its series partner
+XNINPUTCLOCK DATA_B EN PULL_DOWN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series into about 8 fF
+XNINPUT PULL_DOWN D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as its series partner
+
+* keeper
+XNKEEP DATA DATA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the QB buffer and the feedback
+XPKEEP DATA DATA_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; twice the NMOS
+XPFEEDBACK KEEP_UP DATA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, holds the node only
+XPFEEDBACKCLOCK DATA_B EN KEEP_UP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, off while transparent
+XNFEEDBACKCLOCK DATA_B ENB KEEP_DOWN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, off while transparent
+XNFEEDBACK KEEP_DOWN DATA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, holds the node only
+
+* outputs
+XNTRUE Q DATA_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two NAND2 inputs plus about 30 um of wire
+XPTRUE Q DATA_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; twice the NMOS for equal edges
+XNCOMPLEMENT QB DATA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the true output
+XPCOMPLEMENT QB DATA VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as the true output
+.ends

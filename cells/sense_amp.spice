@@ -1,0 +1,27 @@
+* sense_amp
+.subckt sense_amp DL DLB SAE OUT OUTB VDD VSS
+
+* input pair
+XINL1 INNER_L DL TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 um2, the four together refer about 3 mV sigma to the input
+XINL2 INNER_L DL TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XINL1
+XINR1 INNER_R DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XINL1
+XINR2 INNER_R DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XINL1
+
+* tail
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a switch, so the pair drops into triode and lets the latch NMOS regenerate
+
+* latch
+* The pair gains only about 1.2 ahead of the latch, because its gates sit near VDD (gm/ID near
+* 3 /V, gmid_nfet_01v8.csv) and the kickback pulls them down as the tail turns on. The latch
+* NMOS are therefore three times the 0.6 um2 floor.
+XNL OUTB OUT INNER_L VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1.8 um2, the pair refers about 3.6 mV sigma to the input
+XNR OUT OUTB INNER_R VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XNL
+XPL OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short and wide, sets the regeneration speed at ss, refers under 1 mV to the input
+XPR OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XPL
+
+* reset while SAE is low
+XROL OUTB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the whole low phase is there to restore
+XROR OUT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XROL
+XRIL INNER_L SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XROL
+XRIR INNER_R SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XROL
+.ends
