@@ -38,7 +38,7 @@ signoff: generated
 	  signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: tables pytest signoff
 
 clean:
 	rm -rf build

@@ -2,9 +2,9 @@
 .subckt control CLK WE WEB LATCH_EN PCH_B WLE WEN SAE VDD VSS
 
 * local latch clock
-XNLOCAL1 LOCAL_B CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fan-out of about two into the second stage
+XNLOCAL1 LOCAL_B CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fan-out of 1.7 into the second stage, about 45 ps at tt and 51 ps at fs (inverter_delay.csv)
 XPLOCAL1 LOCAL_B CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the NMOS
-XNLOCAL2 LOCAL LOCAL_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the 10 um latch enable pull-down
+XNLOCAL2 LOCAL LOCAL_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; fan-out of 1.2 onto the latch enable stage, about 40 ps at tt and 45 ps at fs (inverter_delay.csv)
 XPLOCAL2 LOCAL LOCAL_B VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; fast rise, it closes the latches
 
 * idle
@@ -18,19 +18,19 @@ XNBUSY BUSY IDLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XPBUSY BUSY IDLE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; twice the NMOS
 
 * latch enable
-XNLATCHLOCAL LATCH_EN LOCAL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; closes 11 latches and their wire, about 70 fF
+XNLATCHLOCAL LATCH_EN LOCAL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 4.3 mA at full drive (gmid_nfet_01v8.csv) takes 70 fF of latch enable to mid-rail in about 15 ps
 XNLATCHBUSY LATCH_EN BUSY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the latches shut, not timed
 XPLATCHLOCAL LATCH_STACK LOCAL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, opening is not timed
 XPLATCHBUSY LATCH_EN BUSY LATCH_STACK VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; BUSY falls last so it sits at the output
 
 * internal clock
-XNCLOCK1 CLOCK_B CLK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the PCH_B pull-up
+XNCLOCK1 CLOCK_B CLK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; fan-out of 2.3 onto the PCH_B pull-up and CLOCK, about 51 ps at tt and 58 ps at fs (inverter_delay.csv)
 XPCLOCK1 CLOCK_B CLK VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twice the NMOS
-XNCLOCK2 CLOCK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives WLE, SAE and the chain
+XNCLOCK2 CLOCK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fan-out under 2 into WLE, SAE and the chain, under 49 ps at tt and 55 ps at fs (inverter_delay.csv)
 XPCLOCK2 CLOCK CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the NMOS
 
 * precharge
-XPPRECHARGE PCH_B CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 150 fF of precharge gates and wire, off within 0.15 ns
+XPPRECHARGE PCH_B CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; about 1.7 mA at full drive (gmid_pfet_01v8.csv), 150 fF of gates and wire to mid-rail in about 80 ps
 XPPRECHARGEIDLE PCH_B IDLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only holds PCH_B while busy
 XNPRECHARGEIDLE PCH_B IDLE PRECHARGE_STACK VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two in series, the fall has most of the low phase
 XNPRECHARGE PRECHARGE_STACK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as its series partner
@@ -41,7 +41,7 @@ XNWORDLINEPCH WLE_B PCH_B WORDLINE_STACK VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.1
 XNWORDLINECLOCK WORDLINE_STACK CLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; as its series partner
 XPWORDLINEPCH WLE_B PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up, one device suffices
 XPWORDLINECLOCK WLE_B CLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drops WLE at the CLK fall
-XNWORDLINE WLE WLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 16 NAND3 inputs and wire, about 70 fF
+XNWORDLINE WLE WLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; gate fan-out of 4.9, mostly 16 NAND3 inputs, about 73 ps at tt and 85 ps at fs (inverter_delay.csv)
 XPWORDLINE WLE WLE_B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; fast rise for the wordline budget
 
 * write enable
@@ -49,12 +49,12 @@ XNWRITEWLE WEN_B WLE WRITE_STACK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.4
 XNWRITEWE WRITE_STACK WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as its series partner
 XPWRITEWLE WEN_B WLE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drops WEN right after WLE
 XPWRITEWE WEN_B WE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; WE is steady while WLE is high
-XNWRITE WEN WEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 slices of write switches and drivers, about 60 fF
+XNWRITE WEN WEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate fan-out of 8.9 across 4 slices, about 109 ps at tt and 129 ps at fs (inverter_delay.csv)
 XPWRITE WEN WEN_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the NMOS
 
 * sense delay chain
-XNCHAIN1 CHAIN1 CLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel so the chain follows the NMOS, as the cell current does
-XPCHAIN1 CHAIN1 CLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; short and strong, so the NMOS sets the delay
+XNCHAIN1 CHAIN1 CLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel tracks the cell current, about 87 uA at full drive (gmid_nfet_01v8.csv)
+XPCHAIN1 CHAIN1 CLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; short, about 120 uA at full drive (gmid_pfet_01v8.csv) against 87 uA for the NMOS, so the NMOS sets the delay
 XNCHAIN2 CHAIN2 CHAIN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the first stage
 XPCHAIN2 CHAIN2 CHAIN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the first stage
 XNCHAIN3 CHAIN3 CHAIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the first stage
@@ -77,6 +77,6 @@ XNSENSEREAD SENSE_STACK2 WEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.4
 XPSENSECHAIN SAE_B CHAIN8 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up
 XPSENSECLOCK SAE_B CLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drops SAE at the CLK fall, ahead of the chain
 XPSENSEREAD SAE_B WEB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, WEB is steady
-XNSENSE SAE SAE_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 sense amplifier tails and resets with wire, about 50 fF
+XNSENSE SAE SAE_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate fan-out of 3 onto 4 tails and resets, about 57 ps at tt and 66 ps at fs (inverter_delay.csv)
 XPSENSE SAE SAE_B VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; fast rise onto the tails
 .ends

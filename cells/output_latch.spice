@@ -16,6 +16,6 @@ XRN1 STORED_B STORED RESET_STACK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.
 XRN2 RESET_STACK OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XSN2
 
 * output buffer
-XBP Q STORED_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 20 fF, twice the NMOS
-XBN Q STORED_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 20 fF
+XBP Q STORED_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the NMOS, about 290 uA at full drive (gmid_pfet_01v8.csv) takes 20 fF to mid-rail in about 63 ps
+XBN Q STORED_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 430 uA at full drive (gmid_nfet_01v8.csv) takes 20 fF to mid-rail in about 42 ps
 .ends

@@ -10,6 +10,6 @@ XPSELECTB WL_B PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XPSELECTA WL_B PA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; parallel pull-up, one device suffices
 
 * wordline inverter
-XPWORDLINE WL WL_B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 16 fF wordline, rise within 150 ps at tt
+XPWORDLINE WL WL_B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 16 fF wordline, about 430 uA at full drive (gmid_pfet_01v8.csv) reaches mid-rail in about 34 ps
 XNWORDLINE WL WL_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; half the PMOS, the fall is not timed
 .ends

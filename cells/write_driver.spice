@@ -12,6 +12,6 @@ XDR WBLB D LOW_R VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XER LOW_R WEN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as its series partner
 
 * write line precharge
-XPL WBL PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, about 12 fF to restore within the 5 ns low phase
+XPL WBL PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, about 60 uA at full drive (gmid_pfet_01v8.csv) restores 12 fF well within the 5 ns low phase
 XPR WBLB PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XPL
 .ends
