@@ -73,3 +73,17 @@ Operating point stalled with KLU
    With ``.option klu`` the macro's operating point went into dynamic gmin
    stepping and had not converged after seven minutes. The macro benches use
    the default sparse solver.
+
+Sign-off configuration
+----------------------
+
+Mismatch rows judged at tt alone
+   The project rows ``droop_shift_mismatch`` and ``offset_sigma_corners`` ran
+   their mismatch samples only at tt, because signoff runs a row's samples at
+   the typical corner unless the row lists its corners. Both rows now list all
+   five corners of the specification.
+
+Checkerboard time-out set from a lone run
+   The checkerboard's time-out of 54 minutes was 1.5 times a run measured on
+   its own. In CI eight checkerboard runs share the cores, and the slowest, at
+   ss, took 40.3 minutes. The time-out is now 60 minutes.

@@ -49,7 +49,57 @@ about 0.1 ns of the rising edge and may change from 0.3 ns after it.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists in transistors. No
+layout is drawn yet, so the rows that the specification judges on the macro
+with the extracted slice are met here on the schematic slice only. Run A is
+`signoff run signoff/biolat.toml` as CI runs it on a clean clone. Run B is
+`signoff sim signoff/biolat.toml droop offset --corner ss,ff,sf,fs --samples 8`,
+which gives the project's mismatch rows at the four corners other than tt.
+The worst figure is taken over the five corners of the specification unless
+the corner column names fewer.
+
+| row | limit | worst figure | where | run |
+|---|---|---|---|---|
+| function_tt, checkerboard read back | 512 bits | 512 | tt | A |
+| function, checkerboard read back | 512 bits | 512 | every corner | A |
+| function_mismatch | 512 bits | 512 | 3 samples at tt | A |
+| access_time | at most 4 ns | 1.779 ns | ss | A |
+| offset_sigma | at most 10 mV | 4.51 mV | 40 samples at tt | A |
+| droop_shift | within 10 mV | 0.10 mV | ff | A |
+| bitline_split | at least 80 mV | 1503 mV | ss | A |
+| read_snm | at least 120 mV | 290 mV | sf | A |
+| supply_current | at most 250 uA | 210.3 uA | tt | A |
+| model_agreement | within 10 % | not measured, the model is not built | | |
+| offset_sigma_stretch | at most 5 mV | 4.51 mV | 40 samples at tt | A |
+| access_time_stretch | at most 2.5 ns | 1.779 ns | ss | A |
+| droop_shift_mismatch (project) | within 10 mV | -1.56 mV | 8 samples at each corner, worst at sf | A, B |
+| offset_sigma_corners (project) | at most 10 mV | 3.55 mV | 8 samples at each corner, worst at ff | A, B |
+| data_line_split (project) | at least 80 mV | 505 mV | ss | A |
+| data_line_split_sf_cold (project) | at least 80 mV | 500 mV | sf at -40 C | A |
+| read_bits (project) | 64 bits | 64 | every corner | A |
+| q_holds_in_writes (project) | 0 cycles | 0 | every corner | A |
+
+The access time at the other corners is 1.167 ns at tt, 0.929 ns at ff,
+1.537 ns at sf and 1.513 ns at fs. The offset sigma over 8 samples is 3.11 mV
+at tt, 2.53 mV at ss, 3.55 mV at ff, 3.34 mV at sf and 3.35 mV at fs.
+
+### Run time
+
+Each run is one ngspice thread. The times below are the wall times of single
+runs in run A, where eight runs shared the eight cores, so each is close to
+the run's CPU time.
+
+| bench | one run at tt | runs in CI |
+|---|---|---|
+| checkerboard | 38.3 min (40.3 min at ss, the slowest) | 8 |
+| read | 7.4 min | 6 |
+| snm | under 1 s | 5 |
+| offset | about 8 s a sample | 72 |
+| droop | about 26 s | 45 |
+
+The whole of CI took 47.9 minutes for run A, which is over 30 minutes. The
+eight checkerboard runs take most of it, and each spends about 150 s parsing
+the macro and setting up the kit's models before its transient starts.
 
 ## Running it
 
