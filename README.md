@@ -52,11 +52,9 @@ about 0.1 ns of the rising edge and may change from 0.3 ns after it.
 Every figure below comes from the schematic netlists in transistors. No
 layout is drawn yet, so the rows that the specification judges on the macro
 with the extracted slice are met here on the schematic slice only. Run A is
-`signoff run signoff/biolat.toml` as CI runs it on a clean clone. Run B is
-`signoff sim signoff/biolat.toml droop offset --corner ss,ff,sf,fs --samples 8`,
-which gives the project's mismatch rows at the four corners other than tt.
-The worst figure is taken over the five corners of the specification unless
-the corner column names fewer.
+`signoff run signoff/biolat.toml` as CI runs it on a clean clone. The worst
+figure is taken over the five corners of the specification unless the where
+column names fewer.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
@@ -72,8 +70,8 @@ the corner column names fewer.
 | model_agreement | within 10 % | not measured, the model is not built | | |
 | offset_sigma_stretch | at most 5 mV | 4.51 mV | 40 samples at tt | A |
 | access_time_stretch | at most 2.5 ns | 1.779 ns | ss | A |
-| droop_shift_mismatch (project) | within 10 mV | -1.56 mV | 8 samples at each corner, worst at sf | A, B |
-| offset_sigma_corners (project) | at most 10 mV | 3.55 mV | 8 samples at each corner, worst at ff | A, B |
+| droop_shift_mismatch (project) | within 10 mV | -1.56 mV | 8 samples at each corner, worst at sf | A |
+| offset_sigma_corners (project) | at most 10 mV | 3.55 mV | 8 samples at each corner, worst at ff | A |
 | data_line_split (project) | at least 80 mV | 505 mV | ss | A |
 | data_line_split_sf_cold (project) | at least 80 mV | 500 mV | sf at -40 C | A |
 | read_bits (project) | 64 bits | 64 | every corner | A |
@@ -85,21 +83,22 @@ at tt, 2.53 mV at ss, 3.55 mV at ff, 3.34 mV at sf and 3.35 mV at fs.
 
 ### Run time
 
-Each run is one ngspice thread. The times below are the wall times of single
-runs in run A, where eight runs shared the eight cores, so each is close to
-the run's CPU time.
+Each run is one ngspice thread, and run A keeps eight of them on the eight
+cores, so the wall time of a single run below is close to its CPU time.
 
-| bench | one run at tt | runs in CI |
-|---|---|---|
-| checkerboard | 38.3 min (40.3 min at ss, the slowest) | 8 |
-| read | 7.4 min | 6 |
-| snm | under 1 s | 5 |
-| offset | about 8 s a sample | 72 |
-| droop | about 26 s | 45 |
+| bench | one run at tt | slowest run | runs in CI |
+|---|---|---|---|
+| checkerboard | 31.3 min | 31.3 min at tt | 8 |
+| read | 4.6 min | 7.6 min at sf and -40 C | 6 |
+| snm | under 1 s | 1 s | 5 |
+| offset | 7 s a sample | 10 s | 72 |
+| droop | 27 s | 31 s | 45 |
 
-The whole of CI took 47.9 minutes for run A, which is over 30 minutes. The
+The whole of CI took 43.8 minutes for run A, which is over 30 minutes. The
 eight checkerboard runs take most of it, and each spends about 150 s parsing
 the macro and setting up the kit's models before its transient starts.
+A checkerboard run took up to 40.3 minutes in an earlier CI run of the same
+netlists, so the time-out of 60 minutes is set from that figure.
 
 ## Running it
 
