@@ -36,7 +36,7 @@ XNPRECHARGEIDLE PCH_B IDLE PRECHARGE_STACK VSS sky130_fd_pr__nfet_01v8 w=3 l=0.1
 XNPRECHARGE PRECHARGE_STACK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as its series partner
 
 * wordline enable
-* WLE is gated by the PCH_B net itself rather than a separate delay, so the wordline cannot lead the precharge at any corner or load.
+* WLE is gated by the PCH_B net itself rather than a separate delay, so the wordline cannot rise before the precharge is released at any corner or load.
 XNWORDLINEPCH WLE_B PCH_B WORDLINE_STACK VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; two in series, sized for the wordline budget
 XNWORDLINECLOCK WORDLINE_STACK CLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; as its series partner
 XPWORDLINEPCH WLE_B PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; parallel pull-up, one device suffices
