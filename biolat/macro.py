@@ -10,6 +10,7 @@ from biolat import measure, stimulus
 SLICES = stimulus.BITS
 EARLY_SAMPLE_NS = 4.0
 LATE_SAMPLE_NS = 9.8
+KICKBACK_WINDOW_NS = 1.0
 
 
 def supply_voltage():
@@ -35,6 +36,7 @@ class Read:
     missing_edges: int = 0
     data_line_split_mv: list = field(default_factory=list)
     bitline_split_mv: list = field(default_factory=list)
+    kickback_mv: list = field(default_factory=list)
 
 
 def judge_reads(record, plan, initial, vdd, bitlines=False):
@@ -86,6 +88,9 @@ def judge_reads(record, plan, initial, vdd, bitlines=False):
                 line_bar = column(record, f"v(xdut.blb{index})")
                 split = measure.value_at(t, line, when) - measure.value_at(t, line_bar, when)
                 read.bitline_split_mv.append(1e3 * sign * split)
+                high = line if sign > 0 else line_bar
+                read.kickback_mv.append(1e3 * measure.largest_fall(t, high, when,
+                                                                   when + KICKBACK_WINDOW_NS))
         reads.append(read)
     return reads, clock_edges
 

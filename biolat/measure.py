@@ -61,6 +61,17 @@ def value_at(t, y, when):
     return float(np.interp(when, t, y))
 
 
+def largest_fall(t, y, start, stop):
+    """How far y falls below its value at start, at the lowest point up to stop."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    inside = (t > start) & (t < stop)
+    lowest = min([value_at(t, y, stop)] + list(y[inside]))
+    return value_at(t, y, start) - lowest
+
+
 def trip_point(vin, vout):
     """Input voltage of a transfer curve where the output equals the input."""
     vin = np.asarray(vin, dtype=float)

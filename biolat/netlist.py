@@ -1,4 +1,4 @@
-"""Type out the regular netlists of BIOLAT: the 16 x 16 array and the top macro."""
+"""Type out the regular netlists of BIOLAT: the slice, the 16 x 16 array and the top macro."""
 
 import argparse
 from pathlib import Path
@@ -27,6 +27,29 @@ TOP_WIRES = [
     (["PCH_B"], 8.0, "sixteen columns and four slices, 60 um"),
     (["SAE", "WEN"], 6.0, "four slices, 50 um"),
 ]
+
+
+SLICE_BLOCKS = ("precharge", "column_mux", "write_driver", "sense_amp", "output_latch")
+
+
+def slice_netlist(cells):
+    """The drawn slice with its five blocks written in, so that LVS needs no other file.
+
+    It has no wire capacitors, because the slice's extraction supplies them.
+    """
+    lines = [HEADER.format(name="slice")]
+    for block in SLICE_BLOCKS:
+        lines.append("\n" + (cells / f"{block}.spice").read_text())
+    columns = " ".join(f"BL{c} BLB{c}" for c in range(4))
+    lines.append(f"\n.subckt slice {columns} C0 C1 C2 C3 D PCH_B WEN SAE Q VDD VSS\n")
+    for c in range(4):
+        lines.append(f"XPRE{c} BL{c} BLB{c} PCH_B VDD VSS precharge\n")
+    lines.append(f"XMUX {columns} C0 C1 C2 C3 WEN PCH_B SAE DL DLB WBL WBLB VDD VSS column_mux\n")
+    lines.append("XWRITE D WEN PCH_B WBL WBLB VDD VSS write_driver\n")
+    lines.append("XSENSE DL DLB SAE OUT OUTB VDD VSS sense_amp\n")
+    lines.append("XLATCH OUT OUTB Q VDD VSS output_latch\n")
+    lines.append(".ends slice\n")
+    return "".join(lines)
 
 
 def bus(name, count):
@@ -92,9 +115,10 @@ def top():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write cells/array.spice and cells/biolat.spice.")
+    parser = argparse.ArgumentParser(description="Write cells/slice.spice, cells/array.spice and cells/biolat.spice.")
     parser.add_argument("--out", default="cells", type=Path)
     arguments = parser.parse_args()
+    (arguments.out / "slice.spice").write_text(slice_netlist(arguments.out))
     (arguments.out / "array.spice").write_text(array())
     (arguments.out / "biolat.spice").write_text(top())
 

@@ -17,6 +17,9 @@ def figures(folder):
         "access_droop_ns": macro.summary(drooped)["max_access_ns"],
         "split_mv": min(s for read in reads for s in read.bitline_split_mv),
         "dl_split_mv": overall["min_split_mv"],
+        "kickback_mv": max(k for read in reads for k in read.kickback_mv),
+        "kickback_share_pct": max(100 * k / s for read in reads
+                                  for k, s in zip(read.kickback_mv, read.bitline_split_mv)),
         "idd_ua": macro.quiet_supply_current_ua(record, clock_edges, stimulus.QUIET_CYCLES),
         "correct_bits": overall["correct_bits"],
         "missing_edges": overall["missing_edges"],

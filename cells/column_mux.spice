@@ -1,9 +1,15 @@
 * column_mux
-.subckt column_mux BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 C0 C1 C2 C3 WEN PCH_B DL DLB WBL WBLB VDD VSS
-X0 BL0 BLB0 C0 WEN DL DLB WBL WBLB VDD VSS column_mux_column
-X1 BL1 BLB1 C1 WEN DL DLB WBL WBLB VDD VSS column_mux_column
-X2 BL2 BLB2 C2 WEN DL DLB WBL WBLB VDD VSS column_mux_column
-X3 BL3 BLB3 C3 WEN DL DLB WBL WBLB VDD VSS column_mux_column
+.subckt column_mux BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 C0 C1 C2 C3 WEN PCH_B SAE DL DLB WBL WBLB VDD VSS
+X0 BL0 BLB0 C0 WEN MUX_L MUX_R WBL WBLB VDD VSS column_mux_column
+X1 BL1 BLB1 C1 WEN MUX_L MUX_R WBL WBLB VDD VSS column_mux_column
+X2 BL2 BLB2 C2 WEN MUX_L MUX_R WBL WBLB VDD VSS column_mux_column
+X3 BL3 BLB3 C3 WEN MUX_L MUX_R WBL WBLB VDD VSS column_mux_column
+
+* isolation
+* SAE opens the isolation before the amplifier's tail turns on, so the pair's kickback
+* stays on the data lines and never reaches the selected bitline.
+XISOL MUX_L SAE DL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; in series with the read switch, wider so the data-line split at SAE stays above 400 mV at ss
+XISOR MUX_R SAE DLB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * data line precharge
 XPUL DL PCH_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the bitline precharge, the data line swings fully in every write
