@@ -31,9 +31,18 @@ sim: generated
 checkerboard: generated
 	signoff sim signoff/biolat.toml checkerboard --corner tt
 
-# Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
-crossings: generated
-	$(PYTHON) -m biolat.crossings --out build/crossings
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := latch decoder control bitcell_write snm slice offset droop
+CROSSINGS := ss:temp=105 sf:temp=-40 ff:vdd=1.62 fs:vdd=1.98
+
+crossings: generated layout
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; at=$${crossing#*:}; name=$$corner.$$(echo $$at | tr = _); \
+	  signoff sim signoff/biolat.toml $(CROSSING_BENCHES) --corner $$corner --at $$at --samples 0 \
+	    --out build/crossings/$$name > build/crossings/$$name.log 2>&1; status=$$?; \
+	  cat build/crossings/$$name.log; [ $$status -eq 0 ] || exit 1; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

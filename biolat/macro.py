@@ -107,6 +107,16 @@ def summary(reads):
     }
 
 
+def kickback(reads):
+    """Largest kickback on a high bitline, and the largest share of its split that one took."""
+    pairs = [(k, s) for read in reads for k, s in zip(read.kickback_mv, read.bitline_split_mv)]
+    if not pairs:
+        raise measure.MeasureError("no bitline was recorded, so no kickback was measured")
+    if min(s for _, s in pairs) <= 0:
+        raise measure.MeasureError("a read had no bitline split at SAE")
+    return max(k for k, _ in pairs), max(100 * k / s for k, s in pairs)
+
+
 def quiet_supply_current_ua(record, clock_edges, cycles):
     """Average supply current between the rising edges that bound the quiet cycles."""
     t = column(record, "time")

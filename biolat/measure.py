@@ -62,14 +62,14 @@ def value_at(t, y, when):
 
 
 def largest_fall(t, y, start, stop):
-    """How far y falls below its value at start, at the lowest point up to stop."""
+    """How far y falls below its value at start by its lowest point up to stop, or 0."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if not t[0] <= start < stop <= t[-1]:
         raise MeasureError(f"window {start:g} to {stop:g} lies outside the record {t[0]:g} to {t[-1]:g}")
     inside = (t > start) & (t < stop)
     lowest = min([value_at(t, y, stop)] + list(y[inside]))
-    return value_at(t, y, start) - lowest
+    return max(0.0, value_at(t, y, start) - lowest)
 
 
 def trip_point(vin, vout):

@@ -12,14 +12,14 @@ def figures(folder):
                                            bitlines=True)
     overall = macro.summary(reads)
     drooped = [read for read in reads if plan[read.cycle].droop]
+    kick_mv, kick_share_pct = macro.kickback(reads)
     return {
         "access_ns": overall["max_access_ns"],
         "access_droop_ns": macro.summary(drooped)["max_access_ns"],
         "split_mv": min(s for read in reads for s in read.bitline_split_mv),
         "dl_split_mv": overall["min_split_mv"],
-        "kickback_mv": max(k for read in reads for k in read.kickback_mv),
-        "kickback_share_pct": max(100 * k / s for read in reads
-                                  for k, s in zip(read.kickback_mv, read.bitline_split_mv)),
+        "kickback_mv": kick_mv,
+        "kickback_share_pct": kick_share_pct,
         "idd_ua": macro.quiet_supply_current_ua(record, clock_edges, stimulus.QUIET_CYCLES),
         "correct_bits": overall["correct_bits"],
         "missing_edges": overall["missing_edges"],

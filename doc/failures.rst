@@ -51,8 +51,50 @@ Undecided bisection steps at ss
    widened to 4 um, the decision moved to 3.5 ns after SAE, and the bisection
    interval was shifted by half a final step so that no step lands on 0 V.
 
+Kickback on the selected bitline
+   The input pair's common source falls from about VDD - Vt to ground when the
+   tail turns on, and the pair's gate capacitance coupled that edge through
+   the still conducting read switch onto the bitline. On the read bench at tt
+   the high bitline fell 549 mV within 1 ns of SAE, 32 % of the bitline split
+   there, and a one-read deck at ss showed 469 mV. A PMOS isolation pair
+   between the read switches and the data lines now opens at SAE, and the tail
+   turns on two inverters later. The high bitline no longer falls at all after
+   SAE (0 mV at tt on the read bench). The data lines behind the isolation
+   still fall 0.8 to 1.2 V, which costs about 190 ps of access time at tt.
+
+Offset with the data lines isolated
+   With the isolation in place the first 40 seeds of the floating-line offset
+   bench gave 5.29 mV at tt against 4.52 mV for the circuit without it. Over
+   120 seeds the two read 4.59 mV and 4.90 mV, so most of the difference was
+   the draw. Switching off mismatch in all but one group of devices at a time
+   gave 3.13 mV for the input pair, 2.49 mV for the latch NMOS, 0.85 mV for
+   the latch PMOS, 0.70 mV for the isolation pair and under 0.3 mV for the
+   rest. A 2/1 um MOS capacitor on each data line made it worse (6.58 mV),
+   because the kicked line drops the capacitor out of inversion. The input
+   devices were widened from 3/0.5 to 4/0.5, which gave 4.51 mV on the same
+   40 seeds.
+
+Systematic offset of the drawn slice
+   The first drawing of the slice tripped at +0.9 to +4.3 mV without mismatch
+   (ff worst) against -0.1 mV for the schematic. The extraction showed SENSE_B,
+   the first tail inverter's output, coupling 0.28 fF onto INNER_R alone just
+   as the inner nodes leave reset, and the D input lane 0.20 fF onto INNER_L.
+
 Benches
 -------
+
+Offset bench slow with the column's cells
+   The floating-line offset bench first carried 16 bitcells on column 0 and
+   the 5 ps step limit of the driven bench, and took 47 s a sample against 7 s
+   before. Lumping the cells and wire into 20 fF and raising the step limit to
+   20 ps gave 3.8 s a sample, and the offset of the same sample moved by
+   0.17 mV.
+
+Undecided steps at ss on the drawn slice
+   On the extracted slice the latch regenerates at ss with a time constant near
+   250 ps, so a bisection step within about 7 uV of the trip point was still
+   undecided 3.5 ns after SAE, and about one bisection in seven voided its
+   run. The decision now waits 6 ns.
 
 Droop settings lost between steps
    ngspice's ``reset`` reloads the deck and drops earlier ``alter`` commands,

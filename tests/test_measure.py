@@ -54,6 +54,20 @@ def test_split_is_taken_on_the_rising_enable_with_its_sign():
     assert swapped == pytest.approx(-0.100, abs=0.002)
 
 
+def test_largest_fall_is_taken_inside_its_window():
+    record = measure.read_columns(CASES / "bitline_kickback.txt")
+    t, bl, blb = record["time"], record["v(bl)"], record["v(blb)"]
+    assert measure.largest_fall(t, bl, 1.5e-9, 2.5e-9) == pytest.approx(0.25, abs=0.002)
+    assert measure.largest_fall(t, bl, 1.5e-9, 3.5e-9) == pytest.approx(0.5, abs=0.002)
+    assert measure.largest_fall(t, blb, 1.5e-9, 2.5e-9) == 0.0
+
+
+def test_largest_fall_outside_the_record_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_fall(t, t, 0.5e-9, 1.5e-9)
+
+
 def test_enable_that_never_rises_fails():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(measure.MeasureError):

@@ -62,6 +62,17 @@ def main():
         "v(sae)": np.interp(ns, [0, 1.45, 1.55, 2.95, 3.05, 4], [0, 0, VDD, VDD, 0, 0]),
     })
 
+    # SAE crosses 0.9 V at 1.5 ns. BL then dips by 250 mV at 1.7 ns and recovers,
+    # and dips by 500 mV at 2.8 ns, outside the 1 ns window. BLB only rises.
+    time = np.linspace(0, 4e-9, 801)
+    ns = time * 1e9
+    write("bitline_kickback.txt", {
+        "time": time,
+        "v(bl)": VDD - np.interp(ns, [0, 1.6, 1.7, 1.9, 2.7, 2.8, 2.9, 4],
+                                 [0, 0, 0.25, 0.1, 0.1, 0.5, 0.1, 0.1]),
+        "v(blb)": VDD - 0.2 + 0.05 * np.clip(ns - 1.5, 0, 1),
+    })
+
     # Four macro cycles: write 0xF, read it, write 0x0, read it. The clock rises
     # through 0.9 V at 5, 15, 25 and 35 ns. Q crosses at 16.2 ns and 36.5 ns
     # (access 1.2 ns and 1.5 ns). SAE crosses at 15.7 ns and 35.7 ns, where the
@@ -79,12 +90,21 @@ def main():
                                         [0, VDD, VDD, 0], left=0, right=0))
     falling_dlb = VDD - 0.2 * np.clip(ns - 15.0, 0, 4.0)
     falling_dl = VDD - 0.3 * np.clip(ns - 35.0, 0, 4.0)
+    falling_blb = VDD - 0.4 / 0.7 * np.clip(ns - 15.0, 0, 4.0)
+    falling_bl = VDD - 0.6 / 0.7 * np.clip(ns - 35.0, 0, 4.0)
+    # The high bitline of column 0 of each slice falls 80 mV after the first
+    # SAE and 90 mV after the second, on bitline splits of 400 mV and 600 mV,
+    # so the largest fall and the largest share of the split come from different reads.
+    kick_first = 0.08 * np.interp(ns, [15.7, 15.9, 25], [0, 1, 1], left=0, right=1)
+    kick_second = 0.09 * np.interp(ns, [35.7, 35.9, 45], [0, 1, 1], left=0, right=1)
     columns = {"time": time, "v(clk)": clock}
     columns.update({f"v(q{b})": q for b in range(4)})
     columns["v(xdut.sae)"] = sae
     for b in range(4):
         columns[f"v(xdut.xslice{b}.dl)"] = np.where(ns < 25, VDD, falling_dl)
         columns[f"v(xdut.xslice{b}.dlb)"] = np.where(ns < 25, falling_dlb, VDD)
+        columns[f"v(xdut.bl{4 * b})"] = np.where(ns < 25, VDD - kick_first, falling_bl)
+        columns[f"v(xdut.blb{4 * b})"] = np.where(ns < 25, falling_blb, VDD - kick_second)
     write("macro_four_cycles.txt", columns)
 
     (HERE / "empty.txt").write_text("")
