@@ -113,8 +113,19 @@ Macro run parsed twice
 
 Operating point stalled with KLU
    With ``.option klu`` the macro's operating point went into dynamic gmin
-   stepping and had not converged after seven minutes. The macro benches use
-   the default sparse solver.
+   stepping and had not converged after seven minutes, so the first cut kept
+   the default sparse solver. With the array and output latches set by
+   ``.ic``, the gmin stepping now completes, and at tt KLU gave every node of
+   the operating point within 0.21 mV of the default solver and every figure
+   of the checkerboard and read benches unchanged. Both macro benches use KLU.
+
+Solver settings that moved the figures
+   KLU with ``trtol=15`` took a fifth fewer time points and moved the
+   data-line split at SAE by 23 % and the SAE delay by 8 % at tt, so it was
+   not adopted. KLU with ``bypass=1`` kept the printed figures within 0.3 %
+   but settled the read bench at -40 C on a wrong operating point (VDD at
+   1.567 V with 466 mA drawn) before the stimulus overwrote it, so it was not
+   adopted either.
 
 Sign-off configuration
 ----------------------
