@@ -83,7 +83,7 @@ Cblb3 blb3 0 20f
 + v(xcell11.q)={vdd} v(xcell11.qb)=0 v(xcell12.q)=0 v(xcell12.qb)={vdd}
 + v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)=0 v(xcell14.qb)={vdd}
 + v(xcell15.q)={vdd} v(xcell15.qb)=0
-+ v(xslice.xlatch.stored)=0 v(xslice.xlatch.stored_b)={vdd} v(q)=0
++ v(xslice.stored)=0 v(xslice.stored_b)={vdd} v(q)=0
 
 .tran 10p 45n
 

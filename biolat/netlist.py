@@ -47,7 +47,7 @@ def slice_netlist(cells):
     lines.append(f"XMUX {columns} C0 C1 C2 C3 WEN PCH_B SAE DL DLB WBL WBLB VDD VSS column_mux\n")
     lines.append("XWRITE D WEN PCH_B WBL WBLB VDD VSS write_driver\n")
     lines.append("XSENSE DL DLB SAE OUT OUTB VDD VSS sense_amp\n")
-    lines.append("XLATCH OUT OUTB Q VDD VSS output_latch\n")
+    lines.append("XLATCH OUT OUTB Q STORED STORED_B VDD VSS output_latch\n")
     lines.append(".ends slice\n")
     return "".join(lines)
 

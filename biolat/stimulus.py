@@ -155,10 +155,11 @@ def initial_conditions(initial):
             lines.append(f".ic v({q})={{{'vdd' if one else '0'}}} v({qb})={{{'0' if one else 'vdd'}}}")
 
     # The output latches start holding Q low. Left free they make the operating
-    # point fall back to gmin stepping, which costs minutes on the macro.
+    # point fall back to gmin stepping, which costs minutes on the macro. Their
+    # state nodes are nets of the slice, so the names hold in its extraction too.
     for bit in range(BITS):
-        latch = f"xdut.xslice{bit}.xlatch"
-        lines.append(f".ic v({latch}.stored)=0 v({latch}.stored_b)={{vdd}}")
+        slice_name = f"xdut.xslice{bit}"
+        lines.append(f".ic v({slice_name}.stored)=0 v({slice_name}.stored_b)={{vdd}}")
     return "\n".join(lines) + "\n"
 
 

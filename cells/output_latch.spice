@@ -1,5 +1,5 @@
 * output_latch
-.subckt output_latch OUT OUTB Q VDD VSS
+.subckt output_latch OUT OUTB Q STORED STORED_B VDD VSS
 * The sense amplifier outputs drive the bottom NMOS of each stack, so their gate load does
 * not depend on the stored value and adds no offset.
 

@@ -79,9 +79,34 @@ Systematic offset of the drawn slice
    (ff worst) against -0.1 mV for the schematic. The extraction showed SENSE_B,
    the first tail inverter's output, coupling 0.28 fF onto INNER_R alone just
    as the inner nodes leave reset, and the D input lane 0.20 fF onto INNER_L.
+   Zeroing one extracted capacitor at a time showed the floating data lines
+   to be the more sensitive nodes, about 45 mV for each fF of difference to
+   any net and 90 mV for each fF to SAE. Grounded shields now run either side
+   of the data lines, the amplifier and the output latch, the data-line
+   bridges under the pair carry guards on both sides, STORED and STORED_B
+   swap tracks at the centre line, and the SAE, TAIL_ON, D and D_B tracks
+   reach equally far either side. The offset without mismatch is now 0.002
+   to 0.238 mV over the five corners.
 
 Benches
 -------
+
+Offset and droop benches drove the bitlines
+   Both benches held the bitlines through 1 kohm, so the kickback's charge was
+   restored within about 60 ps and neither bench met the floating data lines
+   of the macro. They now precharge with the slice's own precharge and set
+   the split with current pulses that end before SAE. At tt, with 40 seeds
+   and the schematic slice, the figures were these.
+
+   ======================================  ==========  ============  ==============
+   bench and circuit                       offset      droop shift   droop shift,
+                                           sigma (mV)  (mV)          8 seeds (mV)
+   ======================================  ==========  ============  ==============
+   driven lines, first cut                 4.51        0.000         -1.27 worst
+   floating lines, first cut               4.52        not run       not run
+   floating lines, isolated, 3/0.5 inputs  5.29        not run       not run
+   floating lines, isolated, 4/0.5 inputs  4.51        0.089         0.591 worst
+   ======================================  ==========  ============  ==============
 
 Offset bench slow with the column's cells
    The floating-line offset bench first carried 16 bitcells on column 0 and
