@@ -19,13 +19,12 @@ def _nets(pattern, count):
 
 TOP_WIRES = [
     (_nets("PA{}", 4) + _nets("PB{}", 4), 5.0, "row predecode lines, 40 um"),
-    (_nets("C{}", 4), 6.0, "column selects across four slices, 50 um"),
+    (_nets("C{}", 4), 2.0, "column selects from the predecoder to the first slice, 15 um"),
     (_nets("A{}_Q", 6) + _nets("A{}_QB", 6), 3.0, "address latches to predecoders, 20 um"),
     (_nets("D{}_Q", BITS), 6.0, "data latches to their slices, 50 um"),
     (["LATCH_EN"], 8.0, "eleven input latches, 60 um"),
     (["WLE"], 5.0, "sixteen wordline drivers, 40 um"),
-    (["PCH_B"], 8.0, "sixteen columns and four slices, 60 um"),
-    (["SAE", "WEN"], 6.0, "four slices, 50 um"),
+    (["PCH_B", "SAE", "WEN"], 2.0, "control to the first slice, 15 um"),
 ]
 
 

@@ -4,7 +4,7 @@ Crossings
 The five corners of the specification pair slow process with cold and fast
 process with hot. The ranges also allow the crossings below, so each block's
 shortest bench was run once at each of them, outside CI, by ``make
-crossings`` on commit c927b94 (the crossings run). The slice benches (slice,
+crossings`` on commit bd9ca6f (the crossings run). The slice benches (slice,
 offset, droop) simulate the extracted slice, and the other blocks their
 schematics. No mismatch was switched on.
 

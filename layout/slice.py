@@ -492,9 +492,9 @@ def write_row(canvas, y0):
                                             ("WEN", 3.0, 0.15), ("LOW_R", None, False), ("D", 3.0, 0.15), "WBLB"], "n")
     inv_n = Strip(canvas, 1.3, y0 + 0.5, ["VSS", ("D", 0.42, 0.15), "D_B"], "n")
     inv_p = Strip(canvas, 1.3, y0 + 5.35, ["VDD", ("D", 0.84, 0.15), "D_B"], "p")
-    iso = Strip(canvas, 4.895, top, ["MUX_L", ("SAE", 2.0, 0.15), "DL", ("PCH_B", 1.0, 0.15), "VDD",
-                                     ("PCH_B", 1.0, 0.15), "DLB", ("SAE", 2.0, 0.15), "MUX_R"], "p", up=False)
-    eq = Strip(canvas, 5.615, y0 + 5.35, ["DL", ("PCH_B", 0.84, 0.15), "DLB"], "p")
+    iso = Strip(canvas, 4.895, top, ["MUX_L", ("SAE", 2.0, 0.15), "DL", ("PCH_B", 0.5, 0.15), "VDD",
+                                     ("PCH_B", 0.5, 0.15), "DLB", ("SAE", 2.0, 0.15), "MUX_R"], "p", up=False)
+    eq = Strip(canvas, 5.615, y0 + 5.35, ["DL", ("PCH_B", 0.42, 0.15), "DLB"], "p")
     shared_gates(canvas, inv_n, inv_p)
     for sd in chain.net("VSS") + inv_n.net("VSS"):
         strap(canvas, sd, y0)
@@ -526,9 +526,10 @@ def write_row(canvas, y0):
         track(canvas, 3.0, 5.05, t["MUX"])
 
         # data line, its equaliser and its lane down to the pair
-        offset_stack(canvas, 5.52, 5.56, y0 + 8.85)
+        data_line_y = mid(iso.net("DL")[0])
+        offset_stack(canvas, 5.52, 5.56, data_line_y)
         offset_stack(canvas, 5.77, 5.56, mid(eq.sd[0]))
-        lane(canvas, 5.56, y0, y0 + 8.85, width=0.2)
+        lane(canvas, 5.56, y0, data_line_y, width=0.2)
 
         # SAE up to metal 3, WEN down from the mux row
         via(canvas, 4.5, t["SAE"], pad1=False)
@@ -638,8 +639,8 @@ def mux_column(canvas, y0, k):
     rl = Strip(canvas, 0.545, p_pass, ["BL", ("SELECT_B", 1.5, 0.15), "MUX_L"], "p")
     rr = Strip(canvas, 1.685, p_pass, ["MUX_R", ("SELECT_B", 1.5, 0.15), "BLB"], "p")
     pch_gate = p_pass + 1.5 + 0.51
-    pre = Strip(canvas, 0.635, pch_gate + 0.33, ["VDD", ("PCH_B", 1.0, 0.15), "BL", ("PCH_B", 0.84, 0.15), "BLB",
-                                                  ("PCH_B", 1.0, 0.15), "VDD"], "p")
+    pre = Strip(canvas, 0.635, pch_gate + 0.33, ["VDD", ("PCH_B", 0.5, 0.15), "BL", ("PCH_B", 0.42, 0.15), "BLB",
+                                                  ("PCH_B", 0.5, 0.15), "VDD"], "p")
     r1 = pre.hi + 0.475
     for sd in pre.net("VDD"):
         strap(canvas, sd, r1)
@@ -665,7 +666,7 @@ def mux_column(canvas, y0, k):
     for strip, y in ((wl, n_pass + 1.5), (wr, n_pass + 1.5), (rl, p_pass + 1.2), (rr, p_pass + 1.2)):
         for sd in strip.net("BL") + strip.net("BLB"):
             stack(canvas, sd["x"], y)
-    jog_y = pre.lo + 0.42
+    jog_y = mid(pre.net("BL")[0])
     for net, x in (("BL", 0.7), ("BLB", 2.3)):
         sd = pre.net(net)[0]
         offset_stack(canvas, sd["x"], x, jog_y)
