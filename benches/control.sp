@@ -15,7 +15,7 @@ Xcontrol clk we web latch_en pch_b wle wen sae vdd 0 control
 
 * loads
 Clatch latch_en 0 65f ; ten more input latches at 3.5 fF and about 150 um of wire
-Cprecharge pch_b 0 150f ; precharge gates of 16 columns and 4 slices with their wire
+Cprecharge pch_b 0 80f ; precharge gates of 16 columns and 4 slices with their wire
 Cwordline wle 0 70f ; 16 NAND3 inputs at 3.6 fF and about 50 um of wire
 Cwrite wen 0 60f ; write switches and driver of 4 slices and about 50 um of wire
 Csense sae 0 50f ; 4 sense amplifier tails and resets at 10 fF and about 50 um of wire

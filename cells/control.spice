@@ -24,16 +24,16 @@ XPLATCHLOCAL LATCH_STACK LOCAL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.5
 XPLATCHBUSY LATCH_EN BUSY LATCH_STACK VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; BUSY falls last so it sits at the output
 
 * internal clock
-XNCLOCK1 CLOCK_B CLK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; fan-out of 2.3 onto the PCH_B pull-up and CLOCK, about 51 ps at tt and 58 ps at fs (inverter_delay.csv)
-XPCLOCK1 CLOCK_B CLK VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; twice the NMOS
+XNCLOCK1 CLOCK_B CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fan-out of 2.3 onto the PCH_B pull-up and CLOCK, about 51 ps at tt and 58 ps at fs (inverter_delay.csv)
+XPCLOCK1 CLOCK_B CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the NMOS
 XNCLOCK2 CLOCK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fan-out under 2 into WLE, SAE and the chain, under 49 ps at tt and 55 ps at fs (inverter_delay.csv)
 XPCLOCK2 CLOCK CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the NMOS
 
 * precharge
-XPPRECHARGE PCH_B CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; about 1.7 mA at full drive (gmid_pfet_01v8.csv), 150 fF of gates and wire to mid-rail in about 80 ps
+XPPRECHARGE PCH_B CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 0.85 mA at full drive (gmid_pfet_01v8.csv), 80 fF of gates and wire to mid-rail in about 80 ps
 XPPRECHARGEIDLE PCH_B IDLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only holds PCH_B while busy
-XNPRECHARGEIDLE PCH_B IDLE PRECHARGE_STACK VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; two in series, the fall has most of the low phase
-XNPRECHARGE PRECHARGE_STACK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as its series partner
+XNPRECHARGEIDLE PCH_B IDLE PRECHARGE_STACK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, the fall has most of the low phase
+XNPRECHARGE PRECHARGE_STACK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as its series partner
 
 * wordline enable
 * WLE is gated by the PCH_B net itself rather than a separate delay, so the wordline cannot rise before the precharge is released at any corner or load.

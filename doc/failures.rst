@@ -88,6 +88,24 @@ Systematic offset of the drawn slice
    reach equally far either side. The offset without mismatch is now 0.002
    to 0.238 mV over the five corners.
 
+Supply current
+--------------
+
+Supply current over the limit with the extracted slice
+   The read bench at tt gave 213.7 uA with the schematic slice and 260.6 uA
+   with the extracted one, against the specification's 250 uA. The
+   extraction adds about 160 fF of wiring to each slice, and the nets that
+   switch in every write (WEN, WBL or WBLB, PCH_B, the column lines) and
+   every read (SAE, TAIL_ON, the mux and data lines, the inner nodes) carry
+   about 55 fF and 68 fF of it. The top-level wire estimates for PCH_B, SAE,
+   WEN and the column selects still counted the run across the slices, which
+   the extraction now carries, and removing that gave 258.3 uA. Precharge and
+   data-line precharge devices of 0.5 um with 0.42 um equalisers, which still
+   restore a bitline in about 1 ns of the 5 ns low phase, gave 250.1 uA.
+   Gating the read switches off in writes through a NAND with the column's
+   write select saved nothing at the schematic level (202.8 against
+   202.3 uA) and was dropped.
+
 Benches
 -------
 
