@@ -104,7 +104,10 @@ Supply current over the limit with the extracted slice
    restore a bitline in about 1 ns of the 5 ns low phase, gave 250.1 uA.
    Gating the read switches off in writes through a NAND with the column's
    write select saved nothing at the schematic level (202.8 against
-   202.3 uA) and was dropped.
+   202.3 uA) and was dropped. With the precharge load halved, the PCH_B
+   pull-up went from 12 to 6 um and the first clock inverter from 3/6 to
+   2/4 um, which saved 3.3 uA on the schematic (199.0 uA) and delayed the
+   PCH_B release by 10 ps at tt.
 
 Benches
 -------
