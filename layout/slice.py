@@ -17,9 +17,10 @@ GATE_GAP = 0.08
 END = 0.31
 INNER = 0.33
 TRACK = 0.26
-M3 = 0.40
+M3 = 0.30
 WIDTH = 12.0
 SAE_X = 11.75
+SAE_LANE = 10.3
 SHIELD = 2.4
 
 
@@ -182,6 +183,8 @@ def via(canvas, x, y, pad1=True, pad2=False):
 def via2(canvas, x, y):
     canvas.centred("via2", x, y, 0.2, 0.2)
     canvas.centred("met2", x, y, 0.37, 0.37)
+    # Pad the via in metal 3, since the 0.30 um crossing lines alone enclose it by less than 0.065 um.
+    canvas.centred("met3", x, y, 0.34, 0.34)
 
 
 def stack(canvas, x, y):
@@ -357,9 +360,9 @@ def sense_amp(canvas, y0):
     for x in (inner_x, WIDTH - inner_x):
         lane(canvas, x, inner_y, y0 + 14.82)
     # SAE runs on both sides of the OUT and OUTB pair, as far left as right, so that each sees it alike
-    track(canvas, WIDTH - SAE_X, SAE_X, tracks["SAE"])
-    track(canvas, WIDTH - SAE_X, SAE_X, tracks["SAE2"])
-    via(canvas, SAE_X, tracks["SAE2"], pad1=False)
+    track(canvas, WIDTH - SAE_LANE, SAE_LANE, tracks["SAE"])
+    track(canvas, WIDTH - SAE_LANE, SAE_LANE, tracks["SAE2"])
+    via(canvas, SAE_LANE, tracks["SAE2"], pad1=False, pad2=True)
     track(canvas, 4.06, WIDTH - 3.75, tracks["OUT"])
     track(canvas, 3.75, WIDTH - 4.06, tracks["OUTB"])
 
@@ -433,20 +436,15 @@ def sense_amp(canvas, y0):
     lane(canvas, dl, lower, rail_y + 0.6)
     lane(canvas, dlb, lower, rail_y + 0.6)
 
+    # The P half of the SAE inverters sits under their N half by the VSS rail, so SENSE_B and
+    # TAIL_ON stay short and only SAE runs the height of the amplifier.
     n_inv = Strip(canvas, 10.15, n_top, ["SENSE_B", ("SAE", 0.42, 0.15), "VSS", ("SENSE_B", 0.84, 0.15), "TAIL_ON"], "n", up=False)
-    p_inv = Strip(canvas, 10.15, y0 + 0.5, ["SENSE_B", ("SAE", 0.84, 0.15), "VDD", ("SENSE_B", 1.68, 0.15), "TAIL_ON"], "p")
+    p_inv = Strip(canvas, 10.15, y0 + 17.25, ["SENSE_B", ("SAE", 0.84, 0.15), "VDD", ("SENSE_B", 1.68, 0.15), "TAIL_ON"], "p", up=False)
+    shared_gates(canvas, p_inv, n_inv)
     strap(canvas, n_inv.net("VSS")[0], rail_y)
-    strap(canvas, p_inv.net("VDD")[0], y0)
     sae_n, sense_n = y0 + 18.05, y0 + 18.45
-    poly_to(canvas, n_inv.gate("SAE")[0], sae_n)
     poly_contact(canvas, n_inv.gate("SAE")[0]["x"], sae_n)
-    poly_to(canvas, n_inv.gate("SENSE_B")[0], sense_n)
     poly_contact(canvas, n_inv.gate("SENSE_B")[0]["x"], sense_n)
-    poly_to(canvas, p_inv.gate("SAE")[0], tracks["SAE"])
-    poly_contact(canvas, p_inv.gate("SAE")[0]["x"], tracks["SAE"])
-    sense_p = y0 + 2.6
-    poly_to(canvas, p_inv.gate("SENSE_B")[0], sense_p)
-    poly_contact(canvas, p_inv.gate("SENSE_B")[0]["x"], sense_p)
     for net in ("SENSE_B", "TAIL_ON"):
         low, high = p_inv.net(net)[0], n_inv.net(net)[0]
         ly, hy = mid(low), mid(high)
@@ -454,14 +452,32 @@ def sense_amp(canvas, y0):
         stack(canvas, high["x"], hy)
         lane(canvas, low["x"], ly, hy)
     sense_x, tail_on_x, sae_x = p_inv.net("SENSE_B")[0]["x"], p_inv.net("TAIL_ON")[0]["x"], SAE_X
-    via(canvas, sense_x, sense_p, pad1=False)
-    track(canvas, sense_x, p_inv.gate("SENSE_B")[0]["x"], sense_p)
     via(canvas, sense_x, sense_n, pad1=False)
     track(canvas, sense_x, n_inv.gate("SENSE_B")[0]["x"], sense_n)
-    via(canvas, sae_x, sae_n, pad1=False)
+    via(canvas, sae_x, sae_n, pad1=False, pad2=True)
     track(canvas, n_inv.gate("SAE")[0]["x"], sae_x, sae_n)
-    via(canvas, sae_x, tracks["SAE"], pad1=False)
-    lane(canvas, sae_x, tracks["SAE"], rail_y + 0.3)
+
+    # SAE lane beside the shield
+    # It climbs clear of the VDD spine and steps out to the write row lane under the inverters.
+    jog_y = p_inv.lo - 1.3
+    via(canvas, SAE_LANE, tracks["SAE"], pad1=False, pad2=True)
+    lane(canvas, SAE_LANE, tracks["SAE"], jog_y, width=0.14)
+    hline(canvas, "met2", SAE_LANE - 0.07, sae_x + 0.07, jog_y, 0.14)
+    lane(canvas, sae_x, jog_y, rail_y + 0.3, width=0.14)
+
+    # inverter well tap to the VDD spine
+    tap_y = p_inv.lo - 0.515
+    canvas.box("tap", 10.15, tap_y - 0.205, 11.4, tap_y + 0.205)
+    canvas.box("li", 10.15, tap_y - 0.165, 11.4, tap_y + 0.165)
+    canvas.box("nsdm", 10.025, tap_y - 0.33, 11.525, tap_y + 0.33)
+    for x in (10.375, 10.775, 11.175):
+        canvas.centred("licon", x, tap_y, LICON, LICON)
+        canvas.centred("mcon", x, tap_y, LICON, LICON)
+    strap(canvas, p_inv.net("VDD")[0], tap_y)
+    hline(canvas, "met1", 10.2, WIDTH + 0.41, tap_y, 0.32)
+    via(canvas, WIDTH + 0.25, tap_y, pad1=False, pad2=True)
+    canvas.box("nwell", 9.97, tap_y - 0.42, 11.58, p_inv.hi + 0.18)
+
     # TAIL_ON reaches as far left as right of the centre line, so DL and DLB cross it alike.
     via(canvas, tail_on_x, tail_on_y, pad1=False)
     track(canvas, WIDTH - tail_on_x, tail_on_x, tail_on_y)
@@ -534,8 +550,8 @@ def write_row(canvas, y0):
         # SAE up to metal 3, WEN down from the mux row
         via(canvas, 4.5, t["SAE"], pad1=False)
         via2(canvas, 4.5, t["SAE"])
-        via(canvas, 5.0, t["WEN"], pad1=False)
-        lane(canvas, 5.0, t["WEN"], rail_y + 2.55)
+        via(canvas, 5.0, t["WEN"], pad1=False, pad2=True)
+        lane(canvas, 5.0, t["WEN"], rail_y + 2.55, width=0.14)
     canvas.place(0, False)
 
     # gates of the driver and the inverter
@@ -555,7 +571,7 @@ def write_row(canvas, y0):
     # The D_B and D tracks span the slice evenly about the centre line, so DL and DLB cross them alike.
     via(canvas, sd_n["x"], t["D_B"], pad1=False)
     track(canvas, sd_n["x"], WIDTH - sd_n["x"], t["D_B"])
-    via(canvas, 1.0, t["D"], pad1=False)
+    via(canvas, 1.0, t["D"], pad1=False, pad2=True)
     track(canvas, 1.0, WIDTH - 1.0, t["D"])
     track(canvas, 5.0, 7.0, t["WEN"])
 
@@ -572,7 +588,7 @@ def write_row(canvas, y0):
     track(canvas, 3.785, WIDTH - 3.785, t["PCH_B"])
     hline(canvas, "met3", -0.3, WIDTH + 0.3, t["SAE"], M3)
     via2(canvas, 11.4, t["SAE"])
-    lane(canvas, 11.4, t["SAE"], y0 + 0.3)
+    lane(canvas, 11.4, t["SAE"], y0 + 0.3, width=0.14)
     hline(canvas, "met2", 11.27, SAE_X + 0.13, y0 + 0.3, 0.32)
     return rail_y, t
 
@@ -718,12 +734,12 @@ def main():
 
     # drops from the mux row to the write row
     tracks = row2["tracks"]
-    lane(canvas, 6.0, row3["PCH_B"], row2["pch"])
+    lane(canvas, 6.0, row3["PCH_B"], row2["pch"], width=0.14)
     lane(canvas, 3.0, row3["MUX"], tracks["MUX_L"])
     lane(canvas, 9.0, row3["MUX"], tracks["MUX_R"])
     edge_lane(canvas, 0.12, row3["WBL"], tracks["WBL"])
     edge_lane(canvas, WIDTH - 0.12, row3["WBL"], tracks["WBLB"])
-    lane(canvas, 1.0, r6 - 0.6, row3["D"])
+    lane(canvas, 1.0, r6 - 0.6, row3["D"], width=0.14)
 
     # grounded shields either side of the data lines, the amplifier and the output latch
     # Where no track crosses a shield it carries met1 and li as well, since fringe from the
