@@ -2,7 +2,7 @@
 .subckt sense_amp DL DLB SAE OUT OUTB VDD VSS
 
 * input pair
-XINL1 INNER_L DL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.5 um2, the four together refer about 3 mV sigma to the input
+XINL1 INNER_L DL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2, the four together refer about 2.7 mV sigma to the input
 XINL2 INNER_L DL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XINL1
 XINR1 INNER_R DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XINL1
 XINR2 INNER_R DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XINL1
