@@ -4,7 +4,7 @@ Crossings
 The five corners of the specification pair slow process with cold and fast
 process with hot. The ranges also allow the crossings below, so each block's
 shortest bench was run once at each of them, outside CI, by ``make
-crossings`` on commit bd9ca6f (the crossings run). The slice benches (slice,
+crossings`` on commit 74ada52 (the crossings run). The slice benches (slice,
 offset, droop) simulate the extracted slice, and the other blocks their
 schematics. No mismatch was switched on.
 
@@ -60,16 +60,16 @@ the project that these benches feed is met there. No block needed mending.
      - 0
    * - control
      - CLK to SAE (ns)
-     - 1.039
-     - 0.823
-     - 0.732
-     - 0.656
+     - 1.041
+     - 0.824
+     - 0.733
+     - 0.657
    * - control
      - PCH_B ahead of WLE (ps)
-     - 189
-     - 183
-     - 143
-     - 117
+     - 192
+     - 187
+     - 145
+     - 119
    * - control
      - SAE pulses in writes
      - 0
@@ -102,41 +102,43 @@ the project that these benches feed is met there. No block needed mending.
      - 450
    * - slice
      - write, wordline to flip (ps)
-     - 590
-     - 478
+     - 583
+     - 475
+     - 426
      - 431
-     - 436
    * - slice
      - SAE to Q (ps)
-     - 1214
-     - 1030
-     - 829
-     - 693
+     - 1223
+     - 1031
+     - 836
+     - 683
    * - slice
      - data-line split at SAE (mV)
-     - 202
-     - 272
+     - 203
+     - 266
      - 359
-     - 427
+     - 431
    * - offset
      - offset without mismatch (mV)
-     - 0.186
-     - 0.116
-     - 0.131
-     - 0.318
+     - 0.033
+     - -0.057
+     - 0.002
+     - 0.122
    * - droop
      - offset shift under droop (mV)
-     - -0.119
-     - -0.130
-     - -0.095
-     - -0.114
+     - -0.138
+     - -0.132
+     - -0.123
+     - -0.089
 
 At fs and 1.98 V the rising SAE couples the floating high data line through
-the isolation gates to 2.12 V at the SAE crossing, 0.14 V above VDD, before
-the tail turns on. That forward biases the n-well junctions of the data
-line's PMOS devices by 0.14 V, far below a junction's turn-on.
+the isolation gates to 2.19 V, 0.21 V above VDD, about 90 ps after SAE
+crosses half the supply and before the tail pulls it down. This was read from
+a copy of the crossings run's slice deck with three added measurements. It
+forward biases the n-well junctions of the data line's PMOS devices by
+0.21 V, far below a junction's turn-on.
 
 The slowest crossing for the sense path is ss at 105 C, where the cell
 current falls to 75 uA and the slice bench's data-line split at SAE to
-202 mV, still 2.5 times the 80 mV floor of the specification. The macro
+203 mV, still 2.5 times the 80 mV floor of the specification. The macro
 itself was not run at the crossings.

@@ -228,9 +228,10 @@ real-valued model are not built yet, and the rule each sets is part of the
      - SAE is left where it is. The isolation added about 190 ps at tt.
      - The rows ``data_line_split`` and ``data_line_split_sf_cold``.
 
-The extracted capacitances of the drawn slice's matched nets are these, each
-the sum of every capacitor that ``signoff extract`` gives on the net, less the
-one between the two nets of the pair, which is listed on its own.
+The extracted capacitances of the drawn slice's matched nets are these, read
+from ``signoff extract signoff/slice.toml slice`` on commit 74ada52. Each is
+the sum of every capacitor on the net, less the one between the two nets of
+the pair, which is listed on its own.
 
 .. list-table::
    :header-rows: 1
@@ -240,14 +241,14 @@ one between the two nets of the pair, which is listed on its own.
      - Right (fF)
      - Between (fF)
    * - INNER_L, INNER_R
-     - 4.638
-     - 4.639
+     - 4.635
+     - 4.630
      - 0.382
    * - OUT, OUTB
-     - 4.733
-     - 4.715
+     - 4.729
+     - 4.714
      - 1.208
    * - DL, DLB
-     - 4.712
-     - 4.713
-     - 1.105
+     - 4.597
+     - 4.597
+     - 1.080

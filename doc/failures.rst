@@ -107,7 +107,11 @@ Supply current over the limit with the extracted slice
    202.3 uA) and was dropped. With the precharge load halved, the PCH_B
    pull-up went from 12 to 6 um and the first clock inverter from 3/6 to
    2/4 um, which saved 3.3 uA on the schematic (199.0 uA) and delayed the
-   PCH_B release by 10 ps at tt.
+   PCH_B release by 10 ps at tt. In the drawn slice the P half of the SAE
+   inverters was moved under their N half, so that only SAE runs the height
+   of the amplifier, and the metal 3 crossing lines and the single-net drops
+   were narrowed to 0.30 um and 0.14 um. The read bench at tt then gave
+   241.5 uA with the extracted slice.
 
 Benches
 -------
