@@ -7,7 +7,7 @@ XPLOCAL1 LOCAL_B CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 XNLOCAL2 LOCAL LOCAL_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; fan-out of 1.2 onto the latch enable stage, about 40 ps at tt and 45 ps at fs (inverter_delay.csv)
 XPLOCAL2 LOCAL LOCAL_B VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; fast rise, it closes the latches
 
-* idle
+* IDLE = !(SAE | WLE | WEN), BUSY = !IDLE
 XNIDLEWLE IDLE WLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-down, busy must be seen at once
 XNIDLESAE IDLE SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-down, busy must be seen at once
 XNIDLEWEN IDLE WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-down, busy must be seen at once
@@ -17,7 +17,7 @@ XPIDLEWEN IDLE WEN IDLE_STACK2 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48
 XNBUSY BUSY IDLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives one NOR2 input
 XPBUSY BUSY IDLE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* latch enable
+* LATCH_EN = !(LOCAL | BUSY)
 XNLATCHLOCAL LATCH_EN LOCAL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 4.3 mA at full drive (gmid_nfet_01v8.csv) takes 70 fF of latch enable to mid-rail in about 15 ps
 XNLATCHBUSY LATCH_EN BUSY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the latches shut, not timed
 XPLATCHLOCAL LATCH_STACK LOCAL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, opening is not timed
@@ -29,13 +29,13 @@ XPCLOCK1 CLOCK_B CLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 XNCLOCK2 CLOCK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fan-out under 2 into WLE, SAE and the chain, under 49 ps at tt and 55 ps at fs (inverter_delay.csv)
 XPCLOCK2 CLOCK CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* precharge
+* PCH_B = !(CLOCK_B & IDLE)
 XPPRECHARGE PCH_B CLOCK_B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 0.85 mA at full drive (gmid_pfet_01v8.csv), 80 fF of gates and wire to mid-rail in about 80 ps
 XPPRECHARGEIDLE PCH_B IDLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only holds PCH_B while busy
 XNPRECHARGEIDLE PCH_B IDLE PRECHARGE_STACK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, the fall has most of the low phase
 XNPRECHARGE PRECHARGE_STACK CLOCK_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wordline enable
+* WLE = PCH_B & CLOCK
 * WLE is gated by the PCH_B net itself rather than a separate delay, so the wordline cannot rise before the precharge is released at any corner or load.
 XNWORDLINEPCH WLE_B PCH_B WORDLINE_STACK VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; two in series, sized for the wordline budget
 XNWORDLINECLOCK WORDLINE_STACK CLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -44,7 +44,7 @@ XPWORDLINECLOCK WLE_B CLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 XNWORDLINE WLE WLE_B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; gate fan-out of 4.9, mostly 16 NAND3 inputs, about 73 ps at tt and 85 ps at fs (inverter_delay.csv)
 XPWORDLINE WLE WLE_B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; fast rise for the wordline budget
 
-* write enable
+* WEN = WLE & WE
 XNWRITEWLE WEN_B WLE WRITE_STACK VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; WLE arrives last so it sits at the output
 XNWRITEWE WRITE_STACK WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPWRITEWLE WEN_B WLE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drops WEN right after WLE
@@ -70,7 +70,7 @@ XPCHAIN7 CHAIN7 CHAIN6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XNCHAIN8 CHAIN8 CHAIN7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPCHAIN8 CHAIN8 CHAIN7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* sense enable
+* SAE = CHAIN8 & CLOCK & WEB
 XNSENSECHAIN SAE_B CHAIN8 SENSE_STACK1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; the chain arrives last so it sits at the output
 XNSENSECLOCK SENSE_STACK1 CLOCK SENSE_STACK2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three in series
 XNSENSEREAD SENSE_STACK2 WEB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; three in series
