@@ -167,7 +167,10 @@ real-valued model are not built yet, and the rule each sets is part of the
      - The macro benches use KLU, which kept every figure of the checkerboard
        and read benches at tt unchanged. ``trtol=15`` moved the data-line
        split by 23 % and ``bypass=1`` found a wrong operating point at -40 C,
-       so neither was adopted. The 180 CPU-minute budget is still not met.
+       so neither was adopted. The 180 CPU-minute budget is not met. With
+       the extracted slice the whole of CI took 455 CPU-minutes on a clean
+       clone, 328 of them in the eight checkerboard runs that the
+       specification asks for.
      - The CPU time of each bench and of the whole CI run, in the README.
    * - S2
      - The model bench cannot fit 6 CPU minutes a corner with the read

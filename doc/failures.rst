@@ -168,6 +168,11 @@ Operating point stalled with KLU
    ``.ic``, the gmin stepping now completes, and at tt KLU gave every node of
    the operating point within 0.21 mV of the default solver and every figure
    of the checkerboard and read benches unchanged. Both macro benches use KLU.
+   The stall is not gone everywhere. A schematic run of the read bench at ff
+   and -40 C, which pairs a corner with a temperature the specification does
+   not join and which CI does not run, was still in gmin stepping after 31
+   CPU-minutes and was ended. Every corner and crossing that the
+   specification and the crossings run name converged.
 
 Solver settings that moved the figures
    KLU with ``trtol=15`` took a fifth fewer time points and moved the
@@ -190,3 +195,13 @@ Checkerboard time-out set from a lone run
    The checkerboard's time-out of 54 minutes was 1.5 times a run measured on
    its own. In CI eight checkerboard runs share the cores, and the slowest, at
    ss, took 40.3 minutes. The time-out is now 60 minutes.
+
+CI over its CPU budget
+   With the drawn slice extracted into every macro bench, a clean clone's
+   ``.ci/run`` took 455 CPU-minutes against the budget of 180. A checkerboard
+   run alone on an idle core takes 27.3 CPU-minutes, and 82 % of that is
+   device evaluation over 24,077 time points at 4.8 Newton iterations each,
+   so only a looser time-step control or device bypass would cut it much.
+   Both were tried and rejected (see the solver settings above), and the
+   eight checkerboard runs are fixed by the specification. The budget stays
+   unmet.

@@ -14,7 +14,7 @@ simulated in ngspice.
 
 The 4-column slice (precharge, column mux, isolation, write driver, sense
 amplifier and output latch) is drawn by `layout/slice.py` in gdstk, 12.82 um
-by 50.04 um (641.5 um2). Its input pair is a two-row cross-coupled quad, and
+by 49.54 um (635.1 um2). Its input pair is a two-row cross-coupled quad, and
 grounded shields keep one-sided wiring off the data lines and the
 amplifier's inner nodes. Every macro bench simulates the slice's extraction.
 
@@ -61,56 +61,84 @@ about 0.1 ns of the rising edge and may change from 0.3 ns after it.
 
 ## Results
 
-Every figure below comes from the schematic netlists in transistors. No
-layout is drawn yet, so the rows that the specification judges on the macro
-with the extracted slice are met here on the schematic slice only. Run A is
-`signoff run signoff/biolat.toml` as CI runs it on a clean clone. The worst
-figure is taken over the five corners of the specification unless the where
-column names fewer.
+The figures come from three runs.
 
-| row | limit | worst figure | where | run |
-|---|---|---|---|---|
-| function_tt, checkerboard read back | 512 bits | 512 | tt | A |
-| function, checkerboard read back | 512 bits | 512 | every corner | A |
-| function_mismatch | 512 bits | 512 | 3 samples at tt | A |
-| access_time | at most 4 ns | 1.779 ns | ss | A |
-| offset_sigma | at most 10 mV | 4.51 mV | 40 samples at tt | A |
-| droop_shift | within 10 mV | 0.10 mV | ff | A |
-| bitline_split | at least 80 mV | 1503 mV | ss | A |
-| read_snm | at least 120 mV | 290 mV | sf | A |
-| supply_current | at most 250 uA | 210.3 uA | tt | A |
-| model_agreement | within 10 % | not measured, the model is not built | | |
-| offset_sigma_stretch | at most 5 mV | 4.51 mV | 40 samples at tt | A |
-| access_time_stretch | at most 2.5 ns | 1.779 ns | ss | A |
-| droop_shift_mismatch (project) | within 10 mV | -1.56 mV | 8 samples at each corner, worst at sf | A |
-| offset_sigma_corners (project) | at most 10 mV | 3.55 mV | 8 samples at each corner, worst at ff | A |
-| data_line_split (project) | at least 80 mV | 505 mV | ss | A |
-| data_line_split_sf_cold (project) | at least 80 mV | 500 mV | sf at -40 C | A |
-| read_bits (project) | 64 bits | 64 | every corner | A |
-| q_holds_in_writes (project) | 0 cycles | 0 | every corner | A |
+| run | what was run | commit | slice |
+|---|---|---|---|
+| B | `bash .ci/run` on a clean clone, on six cores | 357bb46 | extracted |
+| C | `bash .ci/run` on a clean clone, on two cores | 74ada52 | extracted |
+| S | `signoff sim signoff/biolat.toml read offset droop snm --schematic --corner tt,ss,ff,sf,fs` | 74ada52 | schematic |
 
-The access time at the other corners is 1.167 ns at tt, 0.929 ns at ff,
-1.537 ns at sf and 1.513 ns at fs. The offset sigma over 8 samples is 3.11 mV
-at tt, 2.53 mV at ss, 3.55 mV at ff, 3.34 mV at sf and 3.35 mV at fs.
+Runs B and C build the same circuits, since the commits between them change
+only comments and documents. In B and C every macro bench and the offset and
+droop benches simulate the extraction of the drawn slice, with the control,
+latches, decoders and bitcells still from their schematics. Run S puts the
+schematic slice in their place. The checkerboard was not run on the schematic
+slice after the first cut, and the SNM bench simulates the bitcell's
+schematic in both. The worst figure is taken over the five corners of the
+specification unless the where column names fewer.
+
+| row | limit | extracted slice, run B | where | schematic, run S | where |
+|---|---|---|---|---|---|
+| function_tt, checkerboard read back | 512 bits | 512 | tt | not run | |
+| function, checkerboard read back | 512 bits | 512 | every corner | not run | |
+| function_mismatch | 512 bits | 512 | 3 samples at tt | not run | |
+| access_time | at most 4 ns | 2.443 ns | ss | 2.079 ns | ss |
+| offset_sigma | at most 10 mV | 3.08 mV | 40 samples at tt | 3.95 mV | 40 samples at tt |
+| droop_shift | within 10 mV | -0.20 mV | fs | 0.10 mV | ff |
+| bitline_split | at least 80 mV | 1343 mV | ss | 1569 mV | ss |
+| read_snm | at least 120 mV | 290 mV | sf | 290 mV | sf |
+| supply_current | at most 250 uA | 241.5 uA | tt | 199.0 uA | tt |
+| model_agreement | within 10 % | not measured, the model is not built | | | |
+| offset_sigma_stretch | at most 5 mV | 3.08 mV | 40 samples at tt | 3.95 mV | 40 samples at tt |
+| access_time_stretch | at most 2.5 ns | 2.443 ns | ss | 2.079 ns | ss |
+| droop_shift_mismatch (project) | within 10 mV | 4.31 mV | 8 samples at each corner, worst at tt | 0.83 mV | 8 samples at each corner, worst at sf |
+| offset_sigma_corners (project) | at most 10 mV | 2.41 mV | 8 samples at each corner, worst at ff | 3.91 mV | 8 samples at each corner, worst at ff |
+| offset_nominal (project) | within 2 mV | -0.11 mV | ff | -0.28 mV | sf |
+| kickback (project) | at most 100 mV | 30.6 mV | ff | 60.4 mV | ff |
+| data_line_split (project) | at least 80 mV | 292 mV | ss | 457 mV | ss |
+| data_line_split_sf_cold (project) | at least 80 mV | 264 mV | sf at -40 C | 439 mV | sf at -40 C |
+| read_bits (project) | 64 bits | 64 | every corner | 64 | every corner |
+| q_holds_in_writes (project) | 0 cycles | 0 | every corner | 0 | every corner |
+
+With the extracted slice (run B) the access time is 1.615 ns at tt, 1.251 ns
+at ff, 2.088 ns at sf and 2.122 ns at fs, and the kickback on the selected
+high bitline is 12.6 mV at tt, 19.1 mV at ss, 10.1 mV at sf and 25.2 mV at fs,
+at most 2.7 % of the bitline split. Before the isolation pair was added the
+high bitline fell 549 mV at tt on the schematic, 32 % of the split. The
+offset sigma over 8 samples is 1.74 mV at tt, 1.92 mV at ss, 2.41 mV at ff,
+1.87 mV at sf and 1.78 mV at fs.
+
+One mismatch sample stands out in droop_shift_mismatch. At tt, sample 8
+shifts by 4.31 mV when the droop's falling edge ends at SAE (8.99 mV against
+4.68 mV quiet), while the other 39 samples stay within 0.58 mV. Its cause has
+not been found yet.
 
 ### Run time
 
-Each run is one ngspice thread, and run A keeps eight of them on the eight
-cores, so the wall time of a single run below is close to its CPU time.
+Each ngspice run has one thread. Run B kept six runs on six cores and run C
+two on two, while the two runs shared the machine, so every run below was
+slowed by the others' memory traffic. A checkerboard run at tt alone on an
+idle core took 27.3 CPU-minutes, of which 82 % went into device evaluation,
+over 24,077 time points at 4.8 Newton iterations each.
 
-| bench | one run at tt | slowest run | runs in CI |
-|---|---|---|---|
-| checkerboard | 31.3 min | 31.3 min at tt | 8 |
-| read | 4.6 min | 7.6 min at sf and -40 C | 6 |
-| snm | under 1 s | 1 s | 5 |
-| offset | 7 s a sample | 10 s | 72 |
-| droop | 27 s | 31 s | 45 |
+| bench | runs in CI | one run at tt | slowest run | all runs |
+|---|---|---|---|---|
+| checkerboard | 8 | 42.4 min | 43.9 min, tt sample 2 | 328 min |
+| read | 6 | 10.8 min | 11.3 min at ff | 62 min |
+| offset | 77 | 11 s | 19 s | 19 min |
+| droop | 45 | 49 s | 86 s | 43 min |
+| snm | 5 | 2 s | 2 s | 0.1 min |
+| droop, slice configuration | 5 | 49 s | 63 s | 4.8 min |
+| DRC, LVS and extraction of the slice | 1 | | | 0.2 min |
 
-The whole of CI took 43.8 minutes for run A, which is over 30 minutes. The
-eight checkerboard runs take most of it, and each spends about 150 s parsing
-the macro and setting up the kit's models before its transient starts.
-A checkerboard run took up to 40.3 minutes in an earlier CI run of the same
-netlists, so the time-out of 60 minutes is set from that figure.
+Run B's whole `.ci/run` took 455 CPU-minutes (27,181 s of user and 125 s of
+system time) in 82.6 minutes on six cores. That is well over the budget of
+180 CPU-minutes that fits 120 minutes on two cores, and on a two-core machine
+CI would not finish in time. The eight checkerboard runs take most of it, and
+the specification fixes their number. KLU is the only solver setting
+adopted. Looser time-step control and device bypass, which saved more, moved
+a figure or found a wrong operating point, as the design failures record.
 
 ## Running it
 
