@@ -170,7 +170,7 @@ real-valued model are not built yet, and the rule each sets is part of the
        so neither was adopted. The 180 CPU-minute budget is not met. With
        the extracted slice the whole of CI took 455 CPU-minutes on a clean
        clone, 328 of them in the eight checkerboard runs that the
-       specification asks for.
+       specification asks for, and 198.6 minutes when held to two cores.
      - The CPU time of each bench and of the whole CI run, in the README.
    * - S2
      - The model bench cannot fit 6 CPU minutes a corner with the read

@@ -198,7 +198,8 @@ Checkerboard time-out set from a lone run
 
 CI over its CPU budget
    With the drawn slice extracted into every macro bench, a clean clone's
-   ``.ci/run`` took 455 CPU-minutes against the budget of 180. A checkerboard
+   ``.ci/run`` took 455 CPU-minutes against the budget of 180, and 386
+   CPU-minutes in 198.6 minutes when held to two cores. A checkerboard
    run alone on an idle core takes 27.3 CPU-minutes, and 82 % of that is
    device evaluation over 24,077 time points at 4.8 Newton iterations each,
    so only a looser time-step control or device bypass would cut it much.

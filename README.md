@@ -133,12 +133,14 @@ over 24,077 time points at 4.8 Newton iterations each.
 | DRC, LVS and extraction of the slice | 1 | | | 0.2 min |
 
 Run B's whole `.ci/run` took 455 CPU-minutes (27,181 s of user and 125 s of
-system time) in 82.6 minutes on six cores. That is well over the budget of
-180 CPU-minutes that fits 120 minutes on two cores, and on a two-core machine
-CI would not finish in time. The eight checkerboard runs take most of it, and
-the specification fixes their number. KLU is the only solver setting
-adopted. Looser time-step control and device bypass, which saved more, moved
-a figure or found a wrong operating point, as the design failures record.
+system time) in 82.6 minutes on six cores. Run C took 386 CPU-minutes
+(23,113 s and 69 s) in 198.6 minutes on two cores, and every figure of its
+sign-off equals run B's. Both are well over the budget of 180 CPU-minutes
+that fits 120 minutes on two cores, and on a two-core machine CI does not
+finish in time. The eight checkerboard runs take most of it, and the
+specification fixes their number. KLU is the only solver setting adopted.
+Looser time-step control and device bypass, which saved more, moved a figure
+or found a wrong operating point, as the design failures record.
 
 ## Running it
 
