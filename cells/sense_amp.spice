@@ -20,7 +20,7 @@ XTAIL TAIL TAIL_ON VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 * The pair gains only about 1.2 ahead of the latch, because its gates sit near VDD (gm/ID near
 * 3 /V, gmid_nfet_01v8.csv) and the kickback pulls them down as the tail turns on. The latch
 * NMOS are therefore three times the 0.6 um2 floor.
-XNL OUTB OUT INNER_L VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1.8 um2, the pair refers about 3.6 mV sigma to the input
+XNL OUTB OUT INNER_L VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1.8 um2, the pair alone gave 2.5 mV sigma at the input (design failures)
 XNR OUT OUTB INNER_R VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPL OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short and wide, sets the regeneration speed at ss, refers under 1 mV to the input
 XPR OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
