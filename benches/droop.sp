@@ -57,6 +57,8 @@ let split_common = 0.05
 let split_start = 0.5e-9
 let split_width = 0.7e-9
 let split_enable_level = 0.5*@vsupply[dc]
+let bisection_range = 0.05
+let bisection_halvings = 10
 let shift = 0
 
 let offsets = vector(4)

@@ -55,6 +55,8 @@ let split_common = 0.05
 let split_start = 0.5e-9
 let split_width = 0.7e-9
 let split_enable_level = 0.5*@vsupply[dc]
+let bisection_range = 0.05
+let bisection_halvings = 10
 
 source benches/sense_bisection.ngs
 echo "offset_mv = $&offset_mv"

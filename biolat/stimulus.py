@@ -84,6 +84,19 @@ def read_initial():
 QUIET_CYCLES = range(2, 12)
 
 
+def model_read_plan():
+    """A write, then a read of the opposite value on the same column, once each way.
+
+    The first cycle rewrites word 0 with its own value, so that the macro has settled
+    from the bench's start before the first timed read.
+    """
+    return [
+        Operation(True, 0, checkerboard_word(0)),
+        Operation(True, 5, 0x0), Operation(False, 1),
+        Operation(True, 1, MASK), Operation(False, 5),
+    ]
+
+
 def expected_reads(plan, initial):
     """Word that each read must return, by cycle."""
     memory = dict(initial)
@@ -211,6 +224,8 @@ def main():
     write_include(arguments.out / "checkerboard_stimulus.spice", checkerboard_plan(),
                   checkerboard_initial(), "checkerboard")
     write_include(arguments.out / "read_stimulus.spice", read_plan(), read_initial(), "read")
+    write_include(arguments.out / "model_read_stimulus.spice", model_read_plan(), read_initial(),
+                  "model read")
 
 
 if __name__ == "__main__":
