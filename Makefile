@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables netlists stimulus cases generated layout sim checkerboard crossings test pytest signoff clean
+.PHONY: all tables netlists stimulus cases generated layout sim checkerboard crossings test pytest signoff clean plots
 
 all: generated tables
 
@@ -58,3 +58,7 @@ test: tables pytest signoff
 
 clean:
 	rm -rf build
+
+# Datasheet curves in doc/ from the bench runs that exist, outside CI
+plots:
+	$(PYTHON) -m biolat.plots all

@@ -316,7 +316,7 @@ def march(folder, parameter_file, terms):
             deviations.append(abs(failures - expected) / math.sqrt(variance))
         table.append({
             "split_mv": split_mv,
-            "p_fail": 10 ** failure_log10(split_mv, terms),
+            "log10_p_fail": failure_log10(split_mv, terms),
             "march_reads": reads,
             "march_failures": failures,
             "expected_failures": expected,
