@@ -336,7 +336,9 @@ def macro_read(bench):
     record = measure.read_columns(bench.folder / "model_read.txt")
     plan = stimulus.model_read_plan()
     reads, _ = macro.judge_reads(record, plan, stimulus.read_initial(), bench.supply_v)
-    result = macro.summary(reads)
+    if sum(read.correct_bits for read in reads) != stimulus.BITS * len(reads):
+        raise MeasureError("the macro read a wrong bit")
+    result = macro.summary([read for read in reads if read.cycle >= stimulus.MODEL_SETTLING_CYCLES])
     if result["missing_edges"]:
         raise MeasureError(f"{result['missing_edges']} Q edges missing in the macro read")
     return result

@@ -87,14 +87,17 @@ QUIET_CYCLES = range(2, 12)
 def model_read_plan():
     """A write, then a read of the opposite value on the same column, once each way.
 
-    The first cycle rewrites word 0 with its own value, so that the macro has settled
-    from the bench's start before the first timed read.
+    The first cycle reads word 1 untimed, so that Q has moved once and the macro has
+    settled from the bench's start before the timed reads.
     """
     return [
-        Operation(True, 0, checkerboard_word(0)),
-        Operation(True, 5, 0x0), Operation(False, 1),
+        Operation(False, 1),
         Operation(True, 1, MASK), Operation(False, 5),
+        Operation(True, 5, 0x0), Operation(False, 1),
     ]
+
+
+MODEL_SETTLING_CYCLES = 1
 
 
 def expected_reads(plan, initial):

@@ -8,6 +8,7 @@ module read_bench;
   localparam real FIRST_EDGE_NS = 5.0;
   localparam real HOLD_NS = 0.3;
   localparam int CYCLES = 5;
+  localparam int SETTLING_CYCLES = 1;
 
   reg clock = 0;
   reg write_enable;
@@ -40,18 +41,17 @@ module read_bench;
     data = 0;
     #0.001;
     // checkerboard state of the words used
-    dut.load_word(0, 4'h0);
     dut.load_word(1, 4'hF);
     dut.load_word(5, 4'h0);
 
     for (cycle = 0; cycle < CYCLES; cycle++) begin
       access_ns[cycle] = -1;
       case (cycle)
-        0: operation(0, 1, 0, 4'h0);
-        1: operation(1, 1, 5, 4'h0);
-        2: operation(2, 0, 1, 4'hF);
-        3: operation(3, 1, 1, 4'hF);
-        4: operation(4, 0, 5, 4'h0);
+        0: operation(0, 0, 1, 4'hF);
+        1: operation(1, 1, 1, 4'hF);
+        2: operation(2, 0, 5, 4'h0);
+        3: operation(3, 1, 5, 4'h0);
+        4: operation(4, 0, 1, 4'hF);
       endcase
       #(FIRST_EDGE_NS + cycle * PERIOD_NS - $realtime);
       clock = 1;
@@ -62,7 +62,7 @@ module read_bench;
       if (is_read[cycle]) begin
         if (q !== expected[cycle]) $fatal(1, "cycle %0d read %h, expected %h", cycle, q, expected[cycle]);
         if (access_ns[cycle] < 0) $fatal(1, "cycle %0d: Q did not move", cycle);
-        $display("read_%0d_access_ns = %0.4f", cycle, access_ns[cycle]);
+        if (cycle >= SETTLING_CYCLES) $display("read_%0d_access_ns = %0.4f", cycle, access_ns[cycle]);
       end
     end
     $display("split_at_sense_mv = %0.3f", 1e3 * dut.split_at_sense_v());
