@@ -40,48 +40,50 @@ module biolat_model (
   real offset_mv[BITS];
 
   // parameter file
-  function automatic bit assign_term(string name, real value);
-    if (name == "supply_v") supply_v = value;
-    else if (name == "wordline_delay_ns") wordline_delay_ns = value;
-    else if (name == "cell_current_ua") cell_current_ua = value;
-    else if (name == "bitline_capacitance_ff") bitline_capacitance_ff = value;
-    else if (name == "mux_time_constant_ns") mux_time_constant_ns = value;
-    else if (name == "switch_drop_v") switch_drop_v = value;
-    else if (name == "sense_delay_ns") sense_delay_ns = value;
-    else if (name == "kickback_share") kickback_share = value;
-    else if (name == "offset_mean_mv") offset_mean_mv = value;
-    else if (name == "offset_sigma_mv") offset_sigma_mv = value;
-    else if (name == "droop_sensitivity_mv_per_v") droop_sensitivity_mv_per_v = value;
-    else if (name == "resolve_offset_ns") resolve_offset_ns = value;
-    else if (name == "latch_time_constant_ns") latch_time_constant_ns = value;
-    else if (name == "output_delay_ns") output_delay_ns = value;
-    else return 0;
-    return 1;
+  // The term's index, or -1 for a name that is not a term.
+  function automatic int assign_term(string name, real value);
+    if (name == "supply_v") begin supply_v = value; return 0; end
+    else if (name == "wordline_delay_ns") begin wordline_delay_ns = value; return 1; end
+    else if (name == "cell_current_ua") begin cell_current_ua = value; return 2; end
+    else if (name == "bitline_capacitance_ff") begin bitline_capacitance_ff = value; return 3; end
+    else if (name == "mux_time_constant_ns") begin mux_time_constant_ns = value; return 4; end
+    else if (name == "switch_drop_v") begin switch_drop_v = value; return 5; end
+    else if (name == "sense_delay_ns") begin sense_delay_ns = value; return 6; end
+    else if (name == "kickback_share") begin kickback_share = value; return 7; end
+    else if (name == "offset_mean_mv") begin offset_mean_mv = value; return 8; end
+    else if (name == "offset_sigma_mv") begin offset_sigma_mv = value; return 9; end
+    else if (name == "droop_sensitivity_mv_per_v") begin droop_sensitivity_mv_per_v = value; return 10; end
+    else if (name == "resolve_offset_ns") begin resolve_offset_ns = value; return 11; end
+    else if (name == "latch_time_constant_ns") begin latch_time_constant_ns = value; return 12; end
+    else if (name == "output_delay_ns") begin output_delay_ns = value; return 13; end
+    return -1;
   endfunction
 
   task automatic read_parameters();
     string path;
     string name;
-    string rest;
     real value;
     int file;
-    int found;
+    int term;
     int status;
+    bit [TERMS-1:0] found;
     if (!$value$plusargs("parameters=%s", path)) $fatal(1, "no +parameters=FILE given");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open the parameter file %0s", path);
-    found = 0;
+    found = '0;
     while (!$feof(file)) begin
       status = $fscanf(file, "%s", name);
       if (status != 1) break;
       status = $fscanf(file, "%f", value);
       if (status != 1) $fatal(1, "%0s: no number after %0s", path, name);
       if (value != value) $fatal(1, "%0s: %0s is not a number", path, name);
-      if (!assign_term(name, value)) $fatal(1, "%0s: unknown term %0s", path, name);
-      found = found + 1;
+      term = assign_term(name, value);
+      if (term < 0) $fatal(1, "%0s: unknown term %0s", path, name);
+      if (found[term]) $fatal(1, "%0s: %0s given twice", path, name);
+      found[term] = 1;
     end
     $fclose(file);
-    if (found != TERMS) $fatal(1, "%0s: %0d terms found, %0d expected", path, found, TERMS);
+    if (found != '1) $fatal(1, "%0s: %0d of the %0d terms found", path, $countones(found), TERMS);
     if (supply_v <= 0 || cell_current_ua <= 0 || bitline_capacitance_ff <= 0
         || mux_time_constant_ns <= 0 || switch_drop_v <= 0 || offset_sigma_mv <= 0
         || latch_time_constant_ns <= 0 || sense_delay_ns <= wordline_delay_ns

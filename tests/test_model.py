@@ -133,8 +133,8 @@ def test_model_read_matches_its_equations(tmp_path, name, split_mv, access_ns):
     assert found["read_4_access_ns"] == pytest.approx(access_ns, abs=0.002)
 
 
-@pytest.mark.parametrize("name", ["terms_garbled.txt", "terms_short.txt", "no_such_file.txt"])
-def test_model_refuses_a_garbled_short_or_missing_parameter_file(tmp_path, name):
+@pytest.mark.parametrize("name", ["terms_garbled.txt", "terms_short.txt", "terms_repeated.txt", "no_such_file.txt"])
+def test_model_refuses_a_garbled_short_repeated_or_missing_parameter_file(tmp_path, name):
     ran = run_read_bench(tmp_path, CASES / name)
     assert ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr
     assert "read_2_access_ns" not in ran.stdout
