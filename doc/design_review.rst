@@ -124,9 +124,8 @@ Findings of the second review
 -----------------------------
 
 The second review read the first cut's read waveforms, its CI run and the
-plan for the layout, the model and the CI budget. Findings that belong to the
-real-valued model are not built yet, and the rule each sets is part of the
-``model`` item in ``signoff/pending``.
+plan for the layout, the model and the CI budget. Runs M and F, which the
+model's rows name, are listed in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +147,9 @@ real-valued model are not built yet, and the rule each sets is part of the
        bitline no longer falls after SAE.
      - The read bench's ``kickback_mv`` and ``kickback_share_pct``, and the
        project row ``kickback`` (at most 100 mV) at every corner, on the
-       macro with the extracted slice.
+       macro with the extracted slice. At tt that figure comes from the
+       drooped reads, where the supply's fall pulls the high bitline down,
+       and the quiet reads show no fall after SAE (run P in the datasheet).
    * - K2
      - The offset and droop benches drove the bitlines through 1 kohm, which
        restored the kickback charge within about 60 ps, so neither bench saw
@@ -176,10 +177,13 @@ real-valued model are not built yet, and the rule each sets is part of the
      - The model bench cannot fit 6 CPU minutes a corner with the read
        bench's sequence.
      - serious
-     - Not built yet. The model's macro read is a write and a read of the
-       opposite value on one column, and its droop sensitivity comes from a
-       few seeded samples at the SAE-centred timing.
-     - Not built yet.
+     - The model's macro read is a settling write, then a write and a read of
+       the opposite value on one column, both ways. It starts from the stored
+       states without an operating point, which alone took the macro 350 s.
+       The droop sensitivity comes from eight seeded samples at the
+       SAE-centred timing only.
+     - The ``model`` bench's measured time in run M, 4.2 to 4.7 minutes a
+       corner, given in the README.
    * - S3
      - A one-row ABBA pair puts 1.2 to 2.7 fF more on INNER_L than on
        INNER_R, tens of mV of systematic offset.
@@ -202,10 +206,15 @@ real-valued model are not built yet, and the rule each sets is part of the
      - Without mismatch a command bench gets one offset and a sigma of 0, and
        8 samples put the failure probability orders of magnitude too low.
      - serious
-     - Not built yet. The model bench switches mismatch on with explicit
-       fixed seeds, quotes sigma at its upper 95 % confidence bound and draws
-       a fresh offset for each simulated macro.
-     - Not built yet.
+     - The model bench switches mismatch on with seeds 101 to 108 in its own
+       offset runs, quotes sigma at its upper 95 % confidence bound and draws
+       a fresh offset for each slice of each of 10,048 simulated macros. The
+       march counts are compared with the estimate only where 10 failures are
+       expected, with a deviation that counts the blocks of reads one draw
+       fails together.
+     - ``model.offset_sigma_mv`` beside ``model.offset_sigma_sample_mv``, and
+       ``model.march_deviation_sigma``, in run M at every corner. The known
+       answers of ``tests/test_model.py``.
    * - M1
      - A wordline cut at SAE saves about 5 uA, not 30.
      - minor
@@ -215,9 +224,11 @@ real-valued model are not built yet, and the rule each sets is part of the
      - ``model_agreement`` moves with a circuit fault in both the model and
        the macro, so it cannot catch one.
      - minor
-     - Not built yet. The model's fault is aimed at a project row on a model
-       figure at tt.
-     - Not built yet.
+     - The model's fault is aimed at the project row ``read_failure_80mv``,
+       the model's failure estimate at the 80 mV split floor at tt.
+     - The planted circuit fault ``latch_nmos_minimum``, which fails
+       ``read_failure_80mv`` (10^-1.70 against 1e-9) while
+       ``model_agreement`` stays at -4.0 %, run F.
    * - M3
      - Once the slice's five blocks leave the cell list, LVS cannot find
        their subcircuits.

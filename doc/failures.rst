@@ -206,3 +206,38 @@ CI over its CPU budget
    Both were tried and rejected (see the solver settings above), and the
    eight checkerboard runs are fixed by the specification. The budget stays
    unmet.
+
+Model
+-----
+
+Macro access read late by the step limit
+   The read path bench's read at tt reached Q 1.529 ns after CLK with a 10 ps
+   step limit and 1.585 ns with the macro benches' 0.5 ns limit. On the
+   model bench's macro read at tt the rising read took 1.604 ns at 0.5 ns,
+   1.528 ns at 50 ps and 1.508 ns at 20 ps. The coarse limit moves a Q
+   crossing by up to 0.1 ns, always later here, so the read and checkerboard
+   benches' access figures are on the safe side and were kept for their CPU
+   time. The model bench's macro read uses 50 ps.
+
+Macro operating point in the model bench
+   The first macro read of the model bench spent about 350 CPU-seconds, most
+   of it in the operating point's gmin stepping. Starting the transient from
+   the stored states (``uic``) takes about 70 s. The first read after such a
+   start reached Q 96 ps earlier than from the operating point at tt, and a
+   settling write ahead of it did not close the gap, since Q had not moved
+   yet. The bench now begins with an untimed read that moves Q, and its two
+   timed reads match the run from the operating point within 0.1 ps.
+
+Offset range too narrow for a weak amplifier
+   The offset bisection started from end points at -50 and +50 mV, so a
+   mismatch sample with a larger offset stopped the bench. With the latch
+   NMOS at minimum size one sample of eight reached 29 mV and another went
+   past 50 mV. The model bench's own offset runs now bisect over -150 to
+   +150 mV in 12 halvings, and the offset and droop benches keep their range.
+
+Kickback share depends on the split
+   On floating lines at tt the data-line split lost 49 % between SAE and the
+   latch parting when it started at 306 mV, but grew by 46 % from 74 mV. The
+   model takes the share at the larger split, nearer the macro's own, and
+   uses it in the resolve time alone, because the offset is measured on the
+   same floating lines.

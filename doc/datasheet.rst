@@ -1,0 +1,268 @@
+BIOLAT datasheet
+================
+
+BIOLAT is a 256-bit synchronous SRAM macro on SKY130 for a processor's
+register bank. Its 16 wordlines by 16 columns of 6T cells are read and written
+4 bits at a time through a 4:1 column mux, so the processor sees 64 words of
+4 bits. The macro runs at 100 MHz from one supply of 1.62 to 1.98 V, from
+-40 to 105 C, and is built from the kit's ``nfet_01v8`` and ``pfet_01v8``
+alone.
+
+A read works like this. The rising clock edge closes the input latches and
+ends precharge, the selected wordline rises, and the selected cell of every
+column pulls one bitline down. Each slice's read switch and isolation pass the
+selected column's bitlines onto its data lines. When the delay chain raises
+SAE, the isolation opens, the data lines float with the split they have, and
+two inverters later the tail of the sense amplifier turns on. The amplifier is
+decoupled: the data lines reach only the gates of an NMOS input pair, which
+steers a cross-coupled latch. The kickback of the pair's common source stays
+on the floating data lines and never reaches the bitlines, and supply bounce
+reaches the latch only through device mismatch. A NAND latch holds the
+decision and a buffer drives Q.
+
+A write drives the selected column's bitline low through an NMOS write switch
+while the wordline is on. SAE stays low in a write, so Q keeps the last value
+read. In the low half of the clock every bitline and data line is precharged,
+the amplifier is reset and the input latches are open.
+
+Pins
+----
+
+=========  =========  ====================================================
+Pin        Direction  Function
+=========  =========  ====================================================
+CLK        in         rising edge starts a cycle, 100 MHz, 50 % duty
+WE         in         1 writes, 0 reads
+A[5:0]     in         A[5:2] row, A[1:0] column of the 4:1 mux
+D[3:0]     in         write data, bit b of a word in column 4b + A[1:0]
+Q[3:0]     out        read data, held until the next read, drives 20 fF
+VDD        supply     1.62 to 1.98 V
+VSS        supply     ground, also the substrate
+=========  =========  ====================================================
+
+Timing
+------
+
+A, WE and D are captured when the input latches close just after the rising
+edge of CLK. The setup and hold below are the latest change before the edge
+and the earliest change after it that still leave the captured value intact,
+found by bisection to 3 ps on the input latch with its real enable, its
+predecoder load and the ten other latches (run H). They are far inside the
+values guaranteed for design, 1.0 ns setup and 0.3 ns hold, which every macro
+bench exercises by moving its inputs exactly 0.3 ns after each edge. The clock
+to Q time is the read access time of the read bench on the macro with the
+extracted slice (run D), into 20 fF, with a 100 mV supply droop on half of the
+reads.
+
+=================================  ======  ======  ======  ======  ======  ======  ======
+Parameter                          tt      ss      ff      sf      fs      unit    run
+=================================  ======  ======  ======  ======  ======  ======  ======
+setup, A WE D to CLK               12.5    8.7     12.7    15.5    37.4    ps      H
+hold, CLK to A WE D                12.3    0.6     21.4    9.4     34.4    ps      H
+CLK to latches closed              86      114     73      101     107     ps      H
+CLK to Q, read access              1.615   2.443   1.251   2.088   2.122   ns      D
+=================================  ======  ======  ======  ======  ======  ======  ======
+
+The corners are those of the specification: tt at 1.80 V and 25 C, ss at 1.62
+V and -40 C, ff at 1.98 V and 105 C, and sf and fs at 1.62 V and 105 C, with
+the kit's high wire resistance and capacitance at ss, sf and fs and low at ff.
+In this kit sf is fast NMOS with slow PMOS.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the five corners and the typical value at
+tt. The source says whether a figure comes from the macro with the extracted
+slice, from the schematic, or from the model. The setup bench, the bitcell and
+the control, latch and decoder blocks are schematics in every run, and only
+the slice is drawn.
+
+=====================================  =======  =======  =======  ======  ==========================  ====
+Characteristic                         min      typ      max      unit    source                      run
+=====================================  =======  =======  =======  ======  ==========================  ====
+read access time, read bench           1.251    1.615    2.443    ns      macro, extracted slice      D
+read access time, model bench read     1.237    1.555    2.262    ns      macro, extracted slice      M
+read access time, model                1.165    1.503    2.216    ns      model                       M
+supply current, 100 MHz, W and R       209.5    241.5    305.2    uA      macro, extracted slice      D
+bitline split at SAE                   933      1437     1500     mV      macro, extracted slice      D
+data-line split at SAE                 264      441      585      mV      macro, extracted slice      D
+kickback on the high bitline           10.1     12.6     30.6     mV      macro, extracted slice      D
+sense offset sigma, 8 samples          1.74     1.74     2.41     mV      extracted slice             D
+sense offset sigma, 40 samples                  3.08              mV      extracted slice             D
+offset without mismatch                -0.106   -0.102   0.099    mV      extracted slice             D
+offset shift, 100 mV droop at SAE      -0.20    0.09     0.12     mV      extracted slice             D
+offset shift, 8 samples, largest                4.31     4.31     mV      extracted slice             D
+read static noise margin               290.4    400.2    410.9    mV      schematic                   D
+read failures per bit at 80 mV split   -161     -139     -110     log10   model, an extrapolation     M
+sense input noise, 1 MHz to 5 GHz      0.68     0.70     1.23     mV rms  extracted slice, estimate   N
+=====================================  =======  =======  =======  ======  ==========================  ====
+
+The supply current is judged at tt alone, where the specification sets it at
+no more than 250 uA. The data-line split's minimum, 264 mV, is at sf and
+-40 C, which the project adds to the five corners because the PMOS read switch
+is weakest there. The read access time of the model bench is shorter than the
+read bench's, because its macro read has no droop and is stepped at 50 ps
+against the read bench's 0.5 ns (see the design failures). The offset sigma of
+8 samples is the project's own row at every corner, while the 40-sample figure
+at tt is the specification's.
+
+Each corner in full:
+
+==================================  ======  ======  ======  ======  ======  ======
+Figure                              tt      ss      ff      sf      fs      unit
+==================================  ======  ======  ======  ======  ======  ======
+read access time, read bench        1.615   2.443   1.251   2.088   2.122   ns
+checkerboard, slowest read          1.533   2.327   1.213   2.008   2.047   ns
+supply current                      241.5   209.5   305.2   216.3   235.4   uA
+bitline split at SAE                1437    1343    1500    1462    933     mV
+data-line split at SAE              441     292     585     447     432     mV
+kickback on the high bitline        12.6    19.1    30.6    10.1    25.2    mV
+sense offset sigma, 8 samples       1.74    1.92    2.41    1.87    1.78    mV
+offset shift, 8 samples, largest    4.31    0.38    0.55    0.58    0.48    mV
+read static noise margin            400.2   405.8   354.7   290.4   410.9   mV
+sense input noise, estimate         0.70    0.68    0.77    1.05    1.23    mV rms
+sense noise density at 1 GHz        9.0     8.5     10.1    13.0    14.4    nV/rtHz
+==================================  ======  ======  ======  ======  ======  ======
+
+The sense amplifier's input noise is an estimate. ngspice has no periodic
+noise analysis and its devices are silent in a transient, so the noise comes
+from ``.noise`` at one frozen instant of a read, when the outputs have fallen
+0.1 V below VDD and the latch NMOS conduct, with the data lines held at the
+level they reach there through noiseless resistors (run N). Integrated from
+1 MHz to 5 GHz, the bandwidth of a 100 ps decision window, it is 0.70 mV at
+tt. Added in quadrature to the 8-sample offset sigma it raises the spread by
+about 8 %, and the regenerating latch's own noise is not in it.
+
+The checkerboard wrote and read 512 bits correctly at every corner and in
+three mismatch samples at tt. The kickback is the largest fall of the selected
+high bitline in the 1 ns after SAE. It comes from the drooped reads, where the
+falling supply pulls the high cell node and its bitline down, while in every
+quiet read of run P at tt the high bitline did not fall after SAE at all.
+
+Curves
+------
+
+.. figure:: butterfly.png
+
+   Read butterfly of the bitcell schematic with the access gate on and both
+   bitlines at VDD, at sf where the SNM is lowest (290.4 mV) and at tt
+   (400.2 mV), with the largest square in each lobe (run P).
+
+.. figure:: access_corners.png
+
+   Read access time at each corner: the read bench on the macro with the
+   extracted slice (run D), on the schematic slice (run S), and the model
+   (run M).
+
+.. figure:: offset_histogram.png
+
+   Input offset of the sense amplifier on the extracted slice in 40
+   fixed-seed mismatch samples at tt, bisected to 0.1 mV on floating data
+   lines (run P, equal to run D). Sigma is 3.08 mV and the mean 0.36 mV.
+
+.. figure:: data_line_kickback.png
+
+   The first quiet read of slice 0 at tt on the macro with the extracted
+   slice (run P). The data lines carry a split of 490 mV at SAE. Both fall by
+   about 0.9 V when the tail turns on, and the selected bitlines do not move.
+
+.. figure:: read_failure.png
+
+   Read failures per bit read against the data-line split at SAE, from the
+   model at tt (run M). The line is the failure estimate, the points are the
+   failure rate of the model's March C- over 10,048 simulated macros. Where
+   the march has no failure its bound of one in 12.9 million reads is drawn.
+
+.. figure:: slice_layout.png
+
+   The drawn slice, 12.82 um by 49.54 um.
+
+Behavioural model
+-----------------
+
+``model/biolat_model.sv`` is a real-valued SystemVerilog model of the macro
+with its pins, run in Icarus Verilog. Each term of its read is one parameter
+of one corner.
+
+=====================  ======================================================  =========================
+Term                   Equation                                                Taken from
+=====================  ======================================================  =========================
+wordline               t_WL = t_CLK + d_WL                                     read path bench
+bitline slew           dV_BL/dt = I_cell / C_BL while the wordline is on       read path bench
+data line              lags the bitline's ramp with tau_mux, at most V_sw      read path bench
+sense enable           t_SAE = t_CLK + d_SAE                                   read path bench
+kickback               the latch sees (1 - k) of the split                     slice, floating lines
+decision               split > V_os + S_droop droop, V_os from N(mu, sigma)    offset and droop runs
+resolve                t_res = t0 + tau_latch ln(V_half / latch input)         slice at two splits
+output                 t_Q = t_SAE + t_res + d_out                             slice into 20 fF
+=====================  ======================================================  =========================
+
+The model bench (``python3 -m biolat.model``) makes these terms at every
+corner from the circuits CI simulates there. The read path bench runs one
+read through the control, one wordline driver with its row of 16 cells, the
+read column's 16 cells and the four extracted slices. The slice bench sets two
+splits on floating data lines for the resolve time, the kickback share and the
+output delay. Eight fixed-seed mismatch samples (seeds 101 to 108) each
+bisect the offset quietly and with a 100 mV droop whose falling edge is
+centred on SAE. Mu is their mean, sigma their sample sigma raised to its
+upper 95 % confidence bound, and S_droop the largest shift over 0.1 V. Since
+the offset is bisected on the split at SAE on floating lines, it carries the
+kickback loss as the split does, and k cancels from the decision.
+
+The model bench then runs the model on a write and a read of the opposite
+value on one column, both ways, and runs the same five cycles on the macro
+with the extracted slice (run M). The first cycle is an untimed read that
+moves Q once, because the macro starts from its stored states without an
+operating point.
+
+=====  =========  =========  ======  ==========  ===========  =========  =========
+       model (ns) macro (ns) error   model split  macro split  sigma, 95  S_droop
+                                     (mV)        (mV)         % (mV)     (mV/V)
+=====  =========  =========  ======  ==========  ===========  =========  =========
+tt     1.503      1.555      -3.4 %  442         465          3.16       3.1
+ss     2.216      2.262      -2.0 %  283         285          3.01       2.4
+ff     1.165      1.237      -5.8 %  582         620          3.56       3.3
+sf     1.948      1.989      -2.1 %  451         451          2.93       4.1
+fs     2.000      2.037      -1.8 %  416         435          3.05       3.9
+=====  =========  =========  ======  ==========  ===========  =========  =========
+
+The model is faster than the macro at every corner. About 20 ps of that at tt
+is the macro read's 50 ps step. In an earlier form of the read, which opened
+with a write, a 20 ps step gave 1.508 and 1.540 ns against 1.528 and 1.560 ns
+at 50 ps. The rest has not been traced.
+
+The read-failure probability per bit read is estimated as
+``Phi((|mu| + S_droop 0.1 V - split) / sigma)``, with the droop shift taken
+against the value read. It is an extrapolation of a normal distribution fitted
+to eight samples far into its tail, so it says only that failures at the
+80 mV split floor are far below 1e-9. At the design's own split it falls
+below 1e-1900 at every corner. The model's March C- runs over all 64 words
+of 10,048 simulated macros, each with fresh offsets for its four slices, at
+every split from 0 to 200 mV in 5 mV steps. Where at least 10 failures are
+expected, the march's counts lie within 1.5 standard deviations of the
+estimate at every corner (run M). One offset draw fails every read of one
+value in its slice, so failures come in blocks of 128 or 192 reads and the
+standard deviation counts them so.
+
+The planted fault ``latch_nmos_minimum`` leaves the latch NMOS at the kit's
+minimum size in the schematic and the drawn slice. The model then puts the
+offset sigma at 37.7 mV (21.0 mV over eight samples) and the failure
+probability at 80 mV at 10^-1.70, which fails the project row at 1e-9, while
+the model still agrees with the macro within 4.0 % (run F, on the earlier
+form of the read).
+
+Runs
+----
+
+=====  ===============================================================================  =========  ====================
+Run    What was run                                                                     Commit     Slice
+=====  ===============================================================================  =========  ====================
+D      ``bash .ci/run`` on a clean clone                                                db04167    extracted
+S      ``signoff sim signoff/biolat.toml read offset droop snm --schematic``,           74ada52    schematic
+       five corners
+P      ``signoff sim`` of snm at five corners, offset with 40 samples and read at tt    db04167    extracted
+H      ``signoff sim signoff/biolat.toml setup_hold --corner tt,ss,ff,sf,fs``           e339b21    none
+M      ``signoff sim signoff/biolat.toml model --corner tt,ss,ff,sf,fs``                bb371c2    extracted, and model
+F      run M at tt on a copy with the patch ``latch_nmos_minimum`` and ``make layout``  e339b21    extracted, faulted
+N      ``signoff sim signoff/biolat.toml sense_noise --corner tt,ss,ff,sf,fs``          8fe8801    extracted
+=====  ===============================================================================  =========  ====================

@@ -61,13 +61,15 @@ about 0.1 ns of the rising edge and may change from 0.3 ns after it.
 
 ## Results
 
-The figures come from three runs.
+The figures come from these runs. The datasheet, `doc/datasheet.rst`, gives
+every figure by corner with its source and run.
 
 | run | what was run | commit | slice |
 |---|---|---|---|
 | B | `bash .ci/run` on a clean clone, on six cores | 357bb46 | extracted |
 | C | `bash .ci/run` on a clean clone, on two cores | 74ada52 | extracted |
 | S | `signoff sim signoff/biolat.toml read offset droop snm --schematic --corner tt,ss,ff,sf,fs` | 74ada52 | schematic |
+| M | `signoff sim signoff/biolat.toml model --corner tt,ss,ff,sf,fs` | bb371c2 | extracted, and the model |
 
 Runs B and C build the same circuits, since the commits between them change
 only comments and documents. In B and C every macro bench and the offset and
@@ -75,8 +77,9 @@ droop benches simulate the extraction of the drawn slice, with the control,
 latches, decoders and bitcells still from their schematics. Run S puts the
 schematic slice in their place. The checkerboard was not run on the schematic
 slice after the first cut, and the SNM bench simulates the bitcell's
-schematic in both. The worst figure is taken over the five corners of the
-specification unless the where column names fewer.
+schematic in both. Run M simulates the model's blocks with the extracted
+slice and runs the model in Icarus Verilog. The worst figure is taken over
+the five corners of the specification unless the where column names fewer.
 
 | row | limit | extracted slice, run B | where | schematic, run S | where |
 |---|---|---|---|---|---|
@@ -89,7 +92,7 @@ specification unless the where column names fewer.
 | bitline_split | at least 80 mV | 1343 mV | ss | 1569 mV | ss |
 | read_snm | at least 120 mV | 290 mV | sf | 290 mV | sf |
 | supply_current | at most 250 uA | 241.5 uA | tt | 199.0 uA | tt |
-| model_agreement | within 10 % | not measured, the model is not built | | | |
+| model_agreement, run M | within 10 % | -5.8 % (model 1.165 ns, macro 1.237 ns) | ff | not run | |
 | offset_sigma_stretch | at most 5 mV | 3.08 mV | 40 samples at tt | 3.95 mV | 40 samples at tt |
 | access_time_stretch | at most 2.5 ns | 2.443 ns | ss | 2.079 ns | ss |
 | droop_shift_mismatch (project) | within 10 mV | 4.31 mV | 8 samples at each corner, worst at tt | 0.83 mV | 8 samples at each corner, worst at sf |
@@ -100,14 +103,29 @@ specification unless the where column names fewer.
 | data_line_split_sf_cold (project) | at least 80 mV | 264 mV | sf at -40 C | 439 mV | sf at -40 C |
 | read_bits (project) | 64 bits | 64 | every corner | 64 | every corner |
 | q_holds_in_writes (project) | 0 cycles | 0 | every corner | 0 | every corner |
+| read_failure_80mv (project), run M | log10 at most -9 | -139.2, from the model | tt | not run | |
 
 With the extracted slice (run B) the access time is 1.615 ns at tt, 1.251 ns
 at ff, 2.088 ns at sf and 2.122 ns at fs, and the kickback on the selected
 high bitline is 12.6 mV at tt, 19.1 mV at ss, 10.1 mV at sf and 25.2 mV at fs,
-at most 2.7 % of the bitline split. Before the isolation pair was added the
-high bitline fell 549 mV at tt on the schematic, 32 % of the split. The
-offset sigma over 8 samples is 1.74 mV at tt, 1.92 mV at ss, 2.41 mV at ff,
-1.87 mV at sf and 1.78 mV at fs.
+at most 2.7 % of the bitline split. At tt these falls come from the drooped
+reads, where the supply's fall pulls the high bitline down, and in the quiet
+reads the high bitline does not fall after SAE. Before the isolation pair was
+added the high bitline fell 549 mV at tt on the schematic, 32 % of the split.
+The offset sigma over 8 samples is 1.74 mV at tt, 1.92 mV at ss, 2.41 mV at
+ff, 1.87 mV at sf and 1.78 mV at fs.
+
+The real-valued model, `model/biolat_model.sv`, takes its terms at each corner
+from block benches that the model bench runs there, and runs in Icarus
+Verilog. Against the macro's own read of the model bench (run M) it is 1.503
+against 1.555 ns at tt, 2.216 against 2.262 ns at ss, 1.165 against 1.237 ns
+at ff, 1.948 against 1.989 ns at sf and 2.000 against 2.037 ns at fs. Its
+read-failure estimate at the 80 mV split floor is 10^-139 per bit read at tt,
+an extrapolation far into the tail of a sigma fitted to eight samples, and
+its March C- over 10,048 simulated macros agrees with the estimate wherever
+ten failures are expected. With the planted fault `latch_nmos_minimum`, the
+latch NMOS at the kit's minimum size, the estimate rises to 10^-1.7 and the
+row fails.
 
 One mismatch sample stands out in droop_shift_mismatch. At tt, sample 8
 shifts by 4.31 mV when the droop's falling edge ends at SAE (8.99 mV against
@@ -130,6 +148,7 @@ over 24,077 time points at 4.8 Newton iterations each.
 | droop | 45 | 49 s | 86 s | 43 min |
 | snm | 5 | 2 s | 2 s | 0.1 min |
 | droop, slice configuration | 5 | 49 s | 63 s | 4.8 min |
+| model, run M | 5 | 4.3 min | 4.7 min at ff | 22.1 min |
 | DRC, LVS and extraction of the slice | 1 | | | 0.2 min |
 
 Run B's whole `.ci/run` took 455 CPU-minutes (27,181 s of user and 125 s of
@@ -158,7 +177,9 @@ the whole checkerboard there. `make tables` writes the sizing tables under
 `build/tables/`. `make layout` draws the slice into `build/gds/slice.gds`, and
 `$PYTHON_EXE layout/plot.py` renders it to `doc/slice_layout.png`. `make
 crossings` runs each block's shortest bench at the crossings listed in
-`doc/crossings.rst`, outside CI.
+`doc/crossings.rst`, outside CI. `make plots` draws the datasheet's curves
+from the bench runs under `build/` and needs matplotlib, which CI does not
+install. The model bench needs Icarus Verilog (`iverilog` and `vvp`).
 
 `signoff` is a tool the project needs. It runs the benches over corners and
 mismatch and holds each figure to the specification. The last line of
@@ -172,7 +193,8 @@ means that every failure is on the list in `signoff/pending`, which CI prints.
 | `cells/` | one block a file; `slice.spice`, `array.spice` and `biolat.spice` are generated by `biolat.netlist` |
 | `benches/` | ngspice decks and the sense bisection script; the `*_stimulus.spice` includes are generated by `biolat.stimulus` |
 | `layout/` | the gdstk script of the slice and its PNG renderer |
-| `biolat/` | Python: sizing tables, netlist and stimulus generators, measurements and bench post scripts |
+| `model/` | the real-valued SystemVerilog model, its read bench and its march |
+| `biolat/` | Python: sizing tables, netlist and stimulus generators, measurements, bench post scripts, the model bench and the datasheet plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements, on cases in `tests/cases/`, and the planted faults in `tests/cases/faults/` |
-| `doc/` | design review, design failures, crossings and the layout plot |
+| `doc/` | datasheet and its plots, design review, design failures and crossings |
