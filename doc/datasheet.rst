@@ -248,8 +248,8 @@ The planted fault ``latch_nmos_minimum`` leaves the latch NMOS at the kit's
 minimum size in the schematic and the drawn slice. The model then puts the
 offset sigma at 37.7 mV (21.0 mV over eight samples) and the failure
 probability at 80 mV at 10^-1.70, which fails the project row at 1e-9, while
-the model still agrees with the macro within 4.0 % (run F, on the earlier
-form of the read).
+the model still agrees with the macro within 3.7 % (the fault's rerun in
+run E, and 4.0 % in run F on the earlier form of the read).
 
 Runs
 ----
@@ -264,5 +264,6 @@ P      ``signoff sim`` of snm at five corners, offset with 40 samples and read a
 H      ``signoff sim signoff/biolat.toml setup_hold --corner tt,ss,ff,sf,fs``           e339b21    none
 M      ``signoff sim signoff/biolat.toml model --corner tt,ss,ff,sf,fs``                bb371c2    extracted, and model
 F      run M at tt on a copy with the patch ``latch_nmos_minimum`` and ``make layout``  e339b21    extracted, faulted
+E      ``bash .ci/run`` on a clean clone, with the faults' reruns                       6376320    extracted, and model
 N      ``signoff sim signoff/biolat.toml sense_noise --corner tt,ss,ff,sf,fs``          8fe8801    extracted
 =====  ===============================================================================  =========  ====================

@@ -172,6 +172,8 @@ model's rows name, are listed in the datasheet.
        the extracted slice the whole of CI took 455 CPU-minutes on a clean
        clone, 328 of them in the eight checkerboard runs that the
        specification asks for, and 198.6 minutes when held to two cores.
+       With the model bench added it took 457 CPU-minutes (run E in the
+       README), 28 of them in the model.
      - The CPU time of each bench and of the whole CI run, in the README.
    * - S2
      - The model bench cannot fit 6 CPU minutes a corner with the read
@@ -228,7 +230,8 @@ model's rows name, are listed in the datasheet.
        the model's failure estimate at the 80 mV split floor at tt.
      - The planted circuit fault ``latch_nmos_minimum``, which fails
        ``read_failure_80mv`` (10^-1.70 against 1e-9) while
-       ``model_agreement`` stays at -4.0 %, run F.
+       ``model_agreement`` stays at -4.0 % in run F and -3.7 % in the
+       fault's rerun of CI run E (README).
    * - M3
      - Once the slice's five blocks leave the cell list, LVS cannot find
        their subcircuits.

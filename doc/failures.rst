@@ -205,7 +205,8 @@ CI over its CPU budget
    so only a looser time-step control or device bypass would cut it much.
    Both were tried and rejected (see the solver settings above), and the
    eight checkerboard runs are fixed by the specification. The budget stays
-   unmet.
+   unmet. With the model bench and its fault added, the whole run took 457
+   CPU-minutes on eight cores.
 
 Model
 -----
