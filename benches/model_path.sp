@@ -166,7 +166,8 @@ save v(clk) v(wl0) v(sae) v(blb0) v(xslice0.dlb) i(vcell)
 run
 let half = 0.5*@vsupply[dc]
 let slew_top = @vsupply[dc] - 0.05
-let slew_bottom = @vsupply[dc] - 0.25
+let line_drop_v = 0.25
+let slew_bottom = @vsupply[dc] - line_drop_v
 
 * edges
 meas tran clock_s when v(clk)=$&half rise=1
@@ -185,7 +186,7 @@ meas tran line_floor_v min v(xslice0.dlb) from=$&wordline_s to=$&sense_s
 let wordline_delay_ns = 1e9*(wordline_s - clock_s)
 let sense_delay_ns = 1e9*(sense_s - clock_s)
 let cell_current_ua = 1e6*cell_current_a
-let bitline_capacitance_ff = 1e15*cell_current_a*(slew_end_s - slew_start_s)/0.2
+let bitline_capacitance_ff = 1e15*cell_current_a*(slew_end_s - slew_start_s)/(slew_top - slew_bottom)
 let line_drop_ns = 1e9*(line_s - wordline_s)
 let switch_drop_v = @vsupply[dc] - line_floor_v
 echo "wordline_delay_ns = $&wordline_delay_ns"
@@ -193,6 +194,7 @@ echo "sense_delay_ns = $&sense_delay_ns"
 echo "cell_current_ua = $&cell_current_ua"
 echo "bitline_capacitance_ff = $&bitline_capacitance_ff"
 echo "line_drop_ns = $&line_drop_ns"
+echo "line_drop_v = $&line_drop_v"
 echo "switch_drop_v = $&switch_drop_v"
 quit
 .endc

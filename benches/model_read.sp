@@ -14,9 +14,10 @@ Cq2 q2 0 20f
 Cq3 q3 0 20f
 
 * The run starts from the stored states without an operating point, which takes the
-* macro minutes, and its first cycle lets the rest settle. The 50 ps step limit keeps
-* each Q crossing within about 20 ps of a 20 ps limit, where the read bench's 0.5 ns
-* limit moves it by up to 60 ps.
+* macro minutes. Its first cycle is an untimed read that moves Q, after which the
+* timed reads match a run from the operating point. The 50 ps step limit keeps each
+* Q crossing within about 20 ps of a 20 ps limit, where the read bench's 0.5 ns
+* limit moves it by up to 0.1 ns.
 .option klu
 .tran 50p {tstop} 0 50p uic
 

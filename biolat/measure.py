@@ -82,7 +82,7 @@ def trip_point(vin, vout):
     return found[0]
 
 
-def _rotated(x, y):
+def rotated(x, y):
     """A decreasing curve in the (u, v) frame turned by 45 degrees, u increasing."""
     u = (np.asarray(x, dtype=float) - np.asarray(y, dtype=float)) / math.sqrt(2)
     v = (np.asarray(x, dtype=float) + np.asarray(y, dtype=float)) / math.sqrt(2)
@@ -106,8 +106,8 @@ def square_lobes(sweep, out_left, out_right, points=4001):
     if len(sweep) < 3 or len(out_left) != len(sweep) or len(out_right) != len(sweep):
         raise MeasureError("butterfly curves are empty or of unequal length")
 
-    u_left, v_left = _rotated(sweep, out_left)
-    u_right, v_right = _rotated(out_right, sweep)
+    u_left, v_left = rotated(sweep, out_left)
+    u_right, v_right = rotated(out_right, sweep)
     low, high = max(u_left[0], u_right[0]), min(u_left[-1], u_right[-1])
     if high <= low:
         raise MeasureError("butterfly curves do not overlap")

@@ -25,7 +25,6 @@ SPLIT_STOP_MV = 200.0
 MACROS = 157 * 64
 MARCH_SEED = 7
 LEAST_EXPECTED_FAILURES = 10
-SPLIT_PROBE_V = 0.25
 
 # March C- reads each word of a slice three times as 0 and twice as 1.
 READS_OF_ZERO = 3 * stimulus.WORDS
@@ -104,7 +103,7 @@ def sigma_upper_bound(values, confidence=CONFIDENCE):
 
 # model terms from the block benches
 
-def mux_time_constant_ns(slope_v_per_ns, drop_ns, drop_v=SPLIT_PROBE_V):
+def mux_time_constant_ns(slope_v_per_ns, drop_ns, drop_v):
     """tau of the lag whose ramp response falls drop_v in drop_ns, as the model's data line."""
     def fall(tau):
         return slope_v_per_ns * (drop_ns - tau * (1 - math.exp(-drop_ns / tau)))
@@ -224,7 +223,8 @@ def control_deck(path, script, extra=""):
 def block_terms(bench):
     path = bench.deck("path", (ROOT / "benches" / "model_path.sp").read_text())
     path = figures_in(path, ("wordline_delay_ns", "sense_delay_ns", "cell_current_ua",
-                             "bitline_capacitance_ff", "line_drop_ns", "switch_drop_v"), "path.log")
+                             "bitline_capacitance_ff", "line_drop_ns", "line_drop_v", "switch_drop_v"),
+                      "path.log")
     slope = path["cell_current_ua"] / path["bitline_capacitance_ff"]
 
     resolve = bench.deck("resolve", control_deck(
@@ -250,7 +250,7 @@ def block_terms(bench):
         "wordline_delay_ns": path["wordline_delay_ns"],
         "cell_current_ua": path["cell_current_ua"],
         "bitline_capacitance_ff": path["bitline_capacitance_ff"],
-        "mux_time_constant_ns": mux_time_constant_ns(slope, path["line_drop_ns"]),
+        "mux_time_constant_ns": mux_time_constant_ns(slope, path["line_drop_ns"], path["line_drop_v"]),
         "switch_drop_v": path["switch_drop_v"],
         "sense_delay_ns": path["sense_delay_ns"],
         "kickback_share": kickback,
@@ -299,7 +299,7 @@ def model_access(folder, parameter_file, supply_v):
 def march(folder, parameter_file, terms):
     output = icarus(folder, "march_bench", [
         f"+parameters={parameter_file}", f"+macros={MACROS}", f"+seed={MARCH_SEED}",
-        f"+split_step_mv={SPLIT_STEP_MV}", f"+split_stop_mv={SPLIT_STOP_MV}"])
+        f"+split_step_mv={SPLIT_STEP_MV}", f"+split_stop_mv={SPLIT_STOP_MV}", f"+droop_v={DROOP_V}"])
     rows = re.findall(r"^march split_mv (\S+) reads (\d+) failures (\d+)$", output, re.MULTILINE)
     expected_points = int(round(SPLIT_STOP_MV / SPLIT_STEP_MV)) + 1
     if len(rows) != expected_points:

@@ -102,8 +102,8 @@ def lobe_squares(sweep, out_left, out_right):
     diagonal.
     """
     sides = measure.square_lobes(sweep, out_left, out_right)
-    u_left, v_left = measure._rotated(sweep, out_left)
-    u_right, v_right = measure._rotated(out_right, sweep)
+    u_left, v_left = measure.rotated(sweep, out_left)
+    u_right, v_right = measure.rotated(out_right, sweep)
     u = np.linspace(max(u_left[0], u_right[0]), min(u_left[-1], u_right[-1]), 4001)
     top, bottom = np.interp(u, u_left, v_left), np.interp(u, u_right, v_right)
 

@@ -37,7 +37,6 @@ module biolat_model (
   real output_delay_ns;
 
   reg [BITS-1:0] memory[WORDS];
-  real offset_mv[BITS];
 
   // parameter file
   // The term's index, or -1 for a name that is not a term.
@@ -93,7 +92,6 @@ module biolat_model (
 
   initial begin
     read_parameters();
-    for (int bit_index = 0; bit_index < BITS; bit_index++) offset_mv[bit_index] = offset_mean_mv;
     Q = '0;
   end
 
@@ -164,7 +162,7 @@ module biolat_model (
       #(sense_delay_ns);
       droop_v = supply_v - (VDD - VSS);
       for (int bit_index = 0; bit_index < BITS; bit_index++) begin
-        input_v = latch_input_v(stored[bit_index], split_at_sense_v(), 1e-3 * offset_mv[bit_index], droop_v);
+        input_v = latch_input_v(stored[bit_index], split_at_sense_v(), 1e-3 * offset_mean_mv, droop_v);
         access_ns = sense_delay_ns + resolve_ns(input_v) + output_delay_ns;
         Q[bit_index] <= #(access_ns - sense_delay_ns) (input_v > 0);
       end

@@ -10,7 +10,6 @@ module march_bench;
   localparam int BITS = 4;
   localparam int WORDS = 64;
   localparam int WIDTH = LANES * BITS;
-  localparam real DROOP_V = 0.1;
 
   reg [WIDTH-1:0] memory[WORDS];
   reg [WIDTH-1:0] fails_reading_zero;
@@ -25,6 +24,7 @@ module march_bench;
   int seed;
   real split_step_mv;
   real split_stop_mv;
+  real droop_v;
 
   biolat_model dut (.CLK(1'b0), .WE(1'b0), .A(6'd0), .D(4'd0), .Q(),
                     .VDD(0.0), .VSS(0.0));
@@ -47,8 +47,8 @@ module march_bench;
     real offset_v;
     for (int lane_bit = 0; lane_bit < WIDTH; lane_bit++) begin
       offset_v = 1e-3 * (dut.offset_mean_mv + dut.offset_sigma_mv * gaussian());
-      least_split_one_v[lane_bit] = dut.least_split_v(1, offset_v, DROOP_V);
-      least_split_zero_v[lane_bit] = dut.least_split_v(0, offset_v, -DROOP_V);
+      least_split_one_v[lane_bit] = dut.least_split_v(1, offset_v, droop_v);
+      least_split_zero_v[lane_bit] = dut.least_split_v(0, offset_v, -droop_v);
     end
   endtask
 
@@ -84,6 +84,7 @@ module march_bench;
     if (!$value$plusargs("seed=%d", seed)) $fatal(1, "no +seed=N given");
     if (!$value$plusargs("split_step_mv=%f", split_step_mv)) $fatal(1, "no +split_step_mv given");
     if (!$value$plusargs("split_stop_mv=%f", split_stop_mv)) $fatal(1, "no +split_stop_mv given");
+    if (!$value$plusargs("droop_v=%f", droop_v)) $fatal(1, "no +droop_v given");
     if (macros % LANES != 0) $fatal(1, "macros must be a multiple of %0d", LANES);
     #1;
 

@@ -147,7 +147,7 @@ def test_march_counts_follow_the_expectation(tmp_path):
         parameters[name] = float(value)
     output = model.icarus(tmp_path, "march_bench", [
         f"+parameters={CASES / 'terms_march.txt'}", "+macros=1280", "+seed=3",
-        "+split_step_mv=2", "+split_stop_mv=8"])
+        "+split_step_mv=2", "+split_stop_mv=8", f"+droop_v={model.DROOP_V}"])
     rows = [line.split() for line in output.splitlines() if line.startswith("march ")]
     assert len(rows) == 5
     for row in rows:
