@@ -264,6 +264,6 @@ P      ``signoff sim`` of snm at five corners, offset with 40 samples and read a
 H      ``signoff sim signoff/biolat.toml setup_hold --corner tt,ss,ff,sf,fs``           e339b21    none
 M      ``signoff sim signoff/biolat.toml model --corner tt,ss,ff,sf,fs``                bb371c2    extracted, and model
 F      run M at tt on a copy with the patch ``latch_nmos_minimum`` and ``make layout``  e339b21    extracted, faulted
-E      ``bash .ci/run`` on a clean clone, with the faults' reruns                       6376320    extracted, and model
+E      ``bash .ci/run`` on a clean clone, with the faults' reruns                       c30ba5b    extracted, and model
 N      ``signoff sim signoff/biolat.toml sense_noise --corner tt,ss,ff,sf,fs``          8fe8801    extracted
 =====  ===============================================================================  =========  ====================

@@ -172,8 +172,8 @@ model's rows name, are listed in the datasheet.
        the extracted slice the whole of CI took 455 CPU-minutes on a clean
        clone, 328 of them in the eight checkerboard runs that the
        specification asks for, and 198.6 minutes when held to two cores.
-       With the model bench added it took 457 CPU-minutes (run E in the
-       README), 28 of them in the model.
+       With the model bench added it took 454 CPU-minutes (run E in the
+       README), 26 of them in the model.
      - The CPU time of each bench and of the whole CI run, in the README.
    * - S2
      - The model bench cannot fit 6 CPU minutes a corner with the read

@@ -205,7 +205,7 @@ CI over its CPU budget
    so only a looser time-step control or device bypass would cut it much.
    Both were tried and rejected (see the solver settings above), and the
    eight checkerboard runs are fixed by the specification. The budget stays
-   unmet. With the model bench and its fault added, the whole run took 457
+   unmet. With the model bench and its fault added, the whole run took 454
    CPU-minutes on eight cores.
 
 Model

@@ -70,7 +70,7 @@ every figure by corner with its source and run.
 | C | `bash .ci/run` on a clean clone, on two cores | 74ada52 | extracted |
 | S | `signoff sim signoff/biolat.toml read offset droop snm --schematic --corner tt,ss,ff,sf,fs` | 74ada52 | schematic |
 | M | `signoff sim signoff/biolat.toml model --corner tt,ss,ff,sf,fs` | bb371c2 | extracted, and the model |
-| E | `bash .ci/run` on a clean clone, on eight cores | 6376320 | extracted, and the model |
+| E | `bash .ci/run` on a clean clone, on eight cores | c30ba5b | extracted, and the model |
 
 Runs B and C build the same circuits, since the commits between them change
 only comments and documents. In B and C every macro bench and the offset and
@@ -156,9 +156,9 @@ Run B's whole `.ci/run` took 455 CPU-minutes (27,181 s of user and 125 s of
 system time) in 82.6 minutes on six cores. Run C took 386 CPU-minutes
 (23,113 s and 69 s) in 198.6 minutes on two cores, and every figure of its
 sign-off equals run B's. Run E, with the model bench and its planted fault
-added, took 457 CPU-minutes (27,296 s and 130 s) in 66.6 minutes on eight
-cores. Its model runs took 28.3 minutes in all and 6.1 minutes at the
-slowest corner, its checkerboards 326 minutes, and it ended SIGNOFF PASS for
+added, took 454 CPU-minutes (27,123 s and 137 s) in 66.7 minutes on eight
+cores. Its model runs took 26.1 minutes in all and 5.8 minutes at the
+slowest corner, its checkerboards 329 minutes, and it ended SIGNOFF PASS for
 both configurations with every figure of the earlier benches unchanged. All
 three are well over the budget of 180 CPU-minutes that fits 120 minutes on
 two cores, and on a two-core machine CI does not finish in time. The eight checkerboard runs take most of it, and the
