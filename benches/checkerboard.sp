@@ -16,13 +16,14 @@ Cq1 q1 0 20f
 Cq2 q2 0 20f
 Cq3 q3 0 20f
 
-* KLU takes the same time points as the default solver here, with every printed
-* figure equal at tt, and saves a third to two fifths of the CPU time.
-.option klu
+* Bypass is safe only because the run starts from the stored states of the stimulus
+* file. From an operating point it settled at -40 C on a wrong one. The looser
+* abstol and vntol read the same bits with the same splits at tt and ss.
+.option klu bypass=1 abstol=1e-10 vntol=1e-5
 
-* The step limit is kept at 0.5 ns to avoid thousands of forced points in
-* the quiet parts of each cycle; the edges are found by the truncation error.
-.tran 0.1n {tstop} 0 0.5n
+* This bench judges bits, so its step limit stays at 0.5 ns and its access
+* figure is late by up to 0.1 ns. The read bench times the reads.
+.tran 0.1n {tstop} 0 0.5n uic
 
 .control
 set num_threads=1

@@ -59,7 +59,13 @@ let split_width = 0.7e-9
 let split_enable_level = 0.5*@vsupply[dc]
 let bisection_range = 0.05
 let bisection_halvings = 10
+
+* first bracket, 256 final steps or 25 mV around 0 V
+let bisection_centre = 0
+let bisection_bracket_halvings = 8
+
 let shift = 0
+let transient_runs = 0
 
 let offsets = vector(4)
 let sae_time = 0
@@ -70,6 +76,12 @@ let case = 1
 source benches/sense_bisection.ngs
 let offsets[0] = offset_mv
 let sae_time = sae_s
+let transient_runs = bisection_runs
+
+* The droop moves the trip point by a few final steps in most samples, so each droop
+* search starts on 16 final steps, about 1.6 mV, around the quiet trip point.
+let bisection_centre = low
+let bisection_bracket_halvings = 4
 
 * droop falling edge centred 0.5 ns before, at and 0.5 ns after SAE
 repeat 3
@@ -77,6 +89,7 @@ repeat 3
   alter @vdroop[pulse] = [ 0 -0.1 $&fall_start 1n 1n 1n 10n ]
   source benches/sense_bisection.ngs
   let offsets[case] = offset_mv
+  let transient_runs = transient_runs + bisection_runs
   let case = case + 1
 end
 
@@ -92,6 +105,7 @@ repeat 3
 end
 echo "offset_quiet_mv = $&offset_quiet_mv"
 echo "shift_mv = $&shift_mv"
+echo "transient_runs = $&transient_runs"
 quit
 .endc
 

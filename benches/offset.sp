@@ -58,8 +58,13 @@ let split_enable_level = 0.5*@vsupply[dc]
 let bisection_range = 0.05
 let bisection_halvings = 10
 
+* first bracket, 256 final steps or 25 mV around 0 V
+let bisection_centre = 0
+let bisection_bracket_halvings = 8
+
 source benches/sense_bisection.ngs
 echo "offset_mv = $&offset_mv"
+echo "transient_runs = $&bisection_runs"
 quit
 .endc
 

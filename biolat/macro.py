@@ -129,11 +129,15 @@ def quiet_supply_current_ua(record, clock_edges, cycles):
 
 def writes_moving_q(record, plan, clock_edges, vdd):
     """Write cycles in which any Q output moves by more than a tenth of the supply."""
+    cycles = [cycle for cycle, operation in enumerate(plan) if operation.write and cycle > 0]
+    return cycles_moving_q(record, cycles, clock_edges, vdd)
+
+
+def cycles_moving_q(record, cycles, clock_edges, vdd):
+    """Cycles of those given in which any Q output moves by more than a tenth of the supply."""
     t = column(record, "time") * 1e9
     moved = 0
-    for cycle, operation in enumerate(plan):
-        if not operation.write or cycle == 0:
-            continue
+    for cycle in cycles:
         edge = clock_edges[cycle]
         window = (t >= edge) & (t <= edge + stimulus.PERIOD_NS)
         for bit in range(SLICES):
@@ -142,3 +146,60 @@ def writes_moving_q(record, plan, clock_edges, vdd):
                 moved += 1
                 break
     return moved
+
+
+def _timed_phase(t, enable, start, level):
+    """First interval after start in which WLE stands above level."""
+    rises = [x for x in measure.crossings(t, enable, level, "rise") if x > start]
+    if not rises:
+        raise measure.MeasureError(f"WLE did not rise after {start:g} ns")
+    falls = [x for x in measure.crossings(t, enable, level, "fall") if x > rises[0]]
+    return rises[0], falls[0] if falls else t[-1]
+
+
+def wrong_selects(record, plan, clock_edges, vdd):
+    """Wordlines and column selects other than the addressed ones above a tenth of the
+    supply while WLE is high, counted over every cycle."""
+    t = column(record, "time") * 1e9
+    enable = column(record, "v(xdut.wle)")
+    wordlines = [column(record, f"v(xdut.wl{row})") for row in range(stimulus.ROWS)]
+    selects = [column(record, f"v(xdut.c{c})") for c in range(stimulus.COLUMNS)]
+    level = 0.1 * vdd
+    wrong = 0
+    for cycle, operation in enumerate(plan):
+        start, stop = _timed_phase(t, enable, clock_edges[cycle], level)
+        inside = (t >= start) & (t <= stop)
+        row, column_address = operation.address >> 2, operation.address & 3
+        for index, line in enumerate(wordlines):
+            if index != row and line[inside].max() > level:
+                wrong += 1
+        for index, line in enumerate(selects):
+            if index != column_address and line[inside].max() > level:
+                wrong += 1
+    return wrong
+
+
+def decode_margin_ns(record, plan, clock_edges, vdd):
+    """Least time from the last predecode line crossing mid-rail to WLE rising, over the
+    cycles whose inputs are valid only in the setup and hold window."""
+    t = column(record, "time") * 1e9
+    enable = column(record, "v(xdut.wle)")
+    names = [f"v(xdut.{bank}{i})" for bank in ("pa", "pb", "c") for i in range(4)]
+    lines = [column(record, name) for name in names]
+    half = vdd / 2
+    margins = []
+    for cycle, operation in enumerate(plan):
+        if not operation.narrow_inputs:
+            continue
+        edge = clock_edges[cycle]
+        enable_rise, _ = _timed_phase(t, enable, edge, half)
+        start = edge - stimulus.SETUP_NS - stimulus.EDGE_NS
+        inside = (t >= start) & (t <= enable_rise)
+        settled = [x for line in lines for edge_kind in ("rise", "fall")
+                   for x in measure.crossings(t[inside], line[inside], half, edge_kind)]
+        if not settled:
+            raise measure.MeasureError(f"cycle {cycle}: no predecode line moved after the setup")
+        margins.append(enable_rise - max(settled))
+    if not margins:
+        raise measure.MeasureError("no cycle has inputs narrowed to the setup and hold window")
+    return min(margins)

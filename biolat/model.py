@@ -1,5 +1,6 @@
 """Model bench: block benches at the corner give the model's terms, Icarus runs the model
-and its march, and the macro with the extracted slice runs the same read."""
+and its march, and the macro with the extracted slice runs the same read and the read
+bench's slowest read."""
 
 import csv
 import math
@@ -184,6 +185,7 @@ class Bench:
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.supply_v = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
         except KeyError as missing:
             raise MeasureError(f"{missing} is not set") from None
         (self.folder / ".spiceinit").write_text(SPICE_INIT)
@@ -344,6 +346,37 @@ def macro_read(bench):
     return result
 
 
+def judge_rerun(record, rerun, vdd):
+    """Every read of a rerun correct with every Q edge, and the access of its last read."""
+    reads, _ = macro.judge_reads(record, rerun.plan, rerun.initial, vdd)
+    if not reads or reads[-1].cycle != len(rerun.plan) - 1:
+        raise MeasureError("the rerun does not end on a read")
+    if sum(read.correct_bits for read in reads) != stimulus.BITS * len(reads):
+        raise MeasureError("the macro read a wrong bit in the slowest read's rerun")
+    missing = sum(read.missing_edges for read in reads)
+    if missing:
+        raise MeasureError(f"{missing} Q edges missing in the slowest read's rerun")
+    return macro.summary(reads[-1:])
+
+
+def slowest_read(bench):
+    cycle = stimulus.slowest_read_cycle(bench.corner)
+    try:
+        rerun = stimulus.rerun_plan(stimulus.read_plan(), stimulus.read_initial(), cycle)
+    except ValueError as error:
+        raise MeasureError(f"the slowest read at {bench.corner}: {error}") from None
+    include = ROOT / "benches" / stimulus.slowest_stimulus_name(cycle)
+    if not include.is_file():
+        raise MeasureError(f"{include.name} is missing, so cycle {cycle} cannot be rerun")
+    deck = (ROOT / "benches" / "model_slowest_read.sp").read_text()
+    output = bench.deck("slowest", deck.replace("$SLOWEST_STIMULUS", str(include)))
+    sense = figures_in(output, ("sense_delay_ns",), "slowest.log")["sense_delay_ns"]
+    record = measure.read_columns(bench.folder / "model_slowest_read.txt")
+    result = judge_rerun(record, rerun, bench.supply_v)
+    result.update({"cycle": cycle, "sense_delay_ns": sense})
+    return result
+
+
 def figures():
     bench = Bench()
     terms, samples = block_terms(bench)
@@ -354,11 +387,20 @@ def figures():
     deviation, compared = march(bench.folder, parameter_file, terms)
     transistors = macro_read(bench)
     macro_ns = transistors["max_access_ns"]
+    slowest = slowest_read(bench)
+    slowest_ns = slowest["max_access_ns"]
+    quiet_pct = 100 * (model_ns - macro_ns) / macro_ns
+    slowest_pct = 100 * (model_ns - slowest_ns) / slowest_ns
 
     result = {
-        "access_error_pct": 100 * (model_ns - macro_ns) / macro_ns,
+        "access_error_pct": max(quiet_pct, slowest_pct, key=abs),
+        "access_error_quiet_pct": quiet_pct,
+        "access_error_slowest_pct": slowest_pct,
         "model_access_ns": model_ns,
         "macro_access_ns": macro_ns,
+        "macro_slowest_access_ns": slowest_ns,
+        "macro_slowest_read_cycle": slowest["cycle"],
+        "macro_slowest_sense_delay_ns": slowest["sense_delay_ns"],
         "macro_correct_bits": transistors["correct_bits"],
         "model_split_mv": model_split_mv,
         "macro_split_mv": transistors["min_split_mv"],

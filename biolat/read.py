@@ -13,8 +13,10 @@ def figures(folder):
     overall = macro.summary(reads)
     drooped = [read for read in reads if plan[read.cycle].droop]
     kick_mv, kick_share_pct = macro.kickback(reads)
+    slowest = max(reads, key=lambda read: max(read.access_ns, default=0.0))
     return {
         "access_ns": overall["max_access_ns"],
+        "slowest_read_cycle": slowest.cycle,
         "access_droop_ns": macro.summary(drooped)["max_access_ns"],
         "split_mv": min(s for read in reads for s in read.bitline_split_mv),
         "dl_split_mv": overall["min_split_mv"],
@@ -24,6 +26,9 @@ def figures(folder):
         "correct_bits": overall["correct_bits"],
         "missing_edges": overall["missing_edges"],
         "write_q_moves": macro.writes_moving_q(record, plan, clock_edges, vdd),
+        "reread_q_moves": macro.cycles_moving_q(record, stimulus.rereads(plan), clock_edges, vdd),
+        "wrong_selects": macro.wrong_selects(record, plan, clock_edges, vdd),
+        "decode_margin_ns": macro.decode_margin_ns(record, plan, clock_edges, vdd),
     }
 
 

@@ -44,24 +44,40 @@ Timing
 ------
 
 A, WE and D are captured when the input latches close just after the rising
-edge of CLK. The setup and hold below are the latest change before the edge
-and the earliest change after it that still leave the captured value intact,
-found by bisection to 3 ps on the input latch with its real enable, its
-predecoder load and the ten other latches (run H). They are far inside the
-values guaranteed for design, 1.0 ns setup and 0.3 ns hold, which every macro
-bench exercises by moving its inputs exactly 0.3 ns after each edge. The clock
-to Q time is the read access time of the read bench on the macro with the
-extracted slice (run D), into 20 fF, with a 100 mV supply droop on half of the
-reads.
+edge of CLK. They must be valid from 1.0 ns before the edge to 0.3 ns after
+it. In the second half of the read bench every input holds its value only in
+that window and carries its complement outside it, so a capture that came
+early or late would read a wrong but legal value. At every corner each of
+those cycles raised only the addressed wordline and column select above a
+tenth of VDD and every bit was read back correctly (run G).
+
+The setup is set by a race inside the macro. The address must pass the
+input latch and its predecoder before WLE rises. The decode margin below is
+the least time, over the cycles with narrowed inputs, from the last predecode
+line crossing mid-rail to WLE crossing mid-rail. An input that settled that
+much later than 1.0 ns before the edge would still decode in time, so the
+macro's own least setup is about 1.0 ns less the margin. The clock to Q time
+is the read bench's slowest read into 20 fF, with a 100 mV supply droop
+centred on SAE on half of the reads, stepped at 40 ps from each read's edge
+for 3 ns (run G).
 
 =================================  ======  ======  ======  ======  ======  ======  ======
 Parameter                          tt      ss      ff      sf      fs      unit    run
 =================================  ======  ======  ======  ======  ======  ======  ======
-setup, A WE D to CLK               12.5    8.7     12.7    15.5    37.4    ps      H
-hold, CLK to A WE D                12.3    0.6     21.4    9.4     34.4    ps      H
-CLK to latches closed              86      114     73      101     107     ps      H
-CLK to Q, read access              1.615   2.443   1.251   2.088   2.122   ns      D
+setup, A WE D to CLK               1.0     1.0     1.0     1.0     1.0     ns      G
+hold, CLK to A WE D                0.3     0.3     0.3     0.3     0.3     ns      G
+decode margin                      0.90    0.84    0.93    0.87    0.90    ns      G
+CLK to Q, read access              1.55    2.39    1.21    2.00    2.04    ns      G
 =================================  ======  ======  ======  ======  ======  ======  ======
+
+At sf and -40 C, which the project adds for the weakest read switch, the
+decode margin is 0.83 ns and the access 2.11 ns. The input latch alone, with
+its real enable, its predecoder load and the ten other latches, captures a
+value that changes as late as 8.7 to 37.4 ps before the edge and as early as
+0.6 to 34.4 ps after it, and closes 73 to 114 ps after CLK (run H). Those
+figures are the latch's, not the macro's. Before the read bench was stepped
+finely, its 0.5 ns step limit put the access at 1.615, 2.443, 1.251, 2.088
+and 2.122 ns (run D).
 
 The corners are those of the specification: tt at 1.80 V and 25 C, ss at 1.62
 V and -40 C, ff at 1.98 V and 105 C, and sf and fs at 1.62 V and 105 C, with
@@ -210,26 +226,30 @@ the offset is bisected on the split at SAE on floating lines, it carries the
 kickback loss as the split does, and k cancels from the decision.
 
 The model bench then runs the model on a write and a read of the opposite
-value on one column, both ways, and runs the same five cycles on the macro
-with the extracted slice (run M). The first cycle is an untimed read that
-moves Q once, because the macro starts from its stored states without an
-operating point.
+value on one column, both ways, and compares it with two reads of the macro
+with the extracted slice. The first is the same five cycles, stepped at 50 ps
+and quiet. The second reruns the read bench's slowest read at the corner from
+the read before it, with the same stored states, droop, narrowed inputs and
+40 ps windows, and lands within 1 ps of that read in the read bench. The
+row ``model_agreement`` holds the worse of the two (run G).
 
-=====  =========  =========  ======  ==========  ===========  =========  =========
-       model (ns) macro (ns) error   model split  macro split  sigma, 95  S_droop
-                                     (mV)        (mV)         % (mV)     (mV/V)
-=====  =========  =========  ======  ==========  ===========  =========  =========
-tt     1.503      1.555      -3.4 %  442         465          3.16       3.1
-ss     2.216      2.262      -2.0 %  283         285          3.01       2.4
-ff     1.165      1.237      -5.8 %  582         620          3.56       3.3
-sf     1.948      1.989      -2.1 %  451         451          2.93       4.1
-fs     2.000      2.037      -1.8 %  416         435          3.05       3.9
-=====  =========  =========  ======  ==========  ===========  =========  =========
+=====  =========  ==========  ======  =============  =======  ======  =========  =========
+       model (ns) quiet read  error   slowest read   cycle    error   sigma, 95  S_droop
+                  (ns)                (ns)                            % (mV)     (mV/V)
+=====  =========  ==========  ======  =============  =======  ======  =========  =========
+tt     1.503      1.555       -3.4 %  1.549          31       -2.9 %  3.16       3.1
+ss     2.216      2.262       -2.0 %  2.390          31       -7.3 %  3.01       2.4
+ff     1.165      1.237       -5.8 %  1.213          5        -4.0 %  3.56       3.3
+sf     1.948      1.989       -2.1 %  2.000          31       -2.6 %  2.93       4.1
+fs     2.000      2.037       -1.8 %  2.038          31       -1.9 %  3.05       3.9
+=====  =========  ==========  ======  =============  =======  ======  =========  =========
 
-The model is faster than the macro at every corner. About 20 ps of that at tt
-is the macro read's 50 ps step. In an earlier form of the read, which opened
-with a write, a 20 ps step gave 1.508 and 1.540 ns against 1.528 and 1.560 ns
-at 50 ps. The rest has not been traced.
+The model is faster than the macro at every corner, and most at ss against
+the drooped, narrowed read, where it misses 174 ps. The model has no term for
+the droop's effect on timing, and its other terms come from quiet block
+benches, so its bias grows where the droop and the slow corner add delay. The
+terms of the amplifier and the output stage are to change with the amplifier
+work, so the bias was not traced further.
 
 The read-failure probability per bit read is estimated as
 ``Phi((|mu| + S_droop 0.1 V - split) / sigma)``, with the droop shift taken

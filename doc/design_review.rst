@@ -269,3 +269,140 @@ the pair, which is listed on its own.
      - 4.597
      - 4.597
      - 1.080
+
+Findings of the third review
+----------------------------
+
+The third review read the macro with its drawn slice and model after the
+specification was met, its CI run, the read bench's waveforms at tt and ss,
+and every cell, bench and document. Rows marked open are left for the work on
+the amplifier, the read's energy and the replica timer. Runs G and T are the
+CI runs of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The supply current at tt has 3.4 % margin with only the slice drawn,
+       and every low bitline of the selected row empties in reads and writes.
+     - serious
+     - Open. The current is to be measured by block, and the self-timed read
+       is to end the wordline at SAE.
+     - The row ``supply_current``, 241.3 uA at tt in run G.
+   * - T2
+     - The floating data lines collapse to about the pair's threshold when the
+       tail turns on, and the latch regenerates through the starved pair.
+     - serious
+     - Open, for the amplifier work.
+     - The read bench's access and the datasheet's data-line plot.
+   * - T3
+     - The NAND output latch trips near the bottom of OUT's swing.
+     - serious
+     - Open, for the amplifier work.
+     - ``access_time_stretch``, met at ss in run G.
+   * - T4
+     - Timed figures came from a 0.5 ns step limit, which put Q up to 0.1 ns
+       late, and the model was compared with another, quiet read.
+     - serious
+     - Each read of the read bench is stepped at 40 ps for 3 ns from its
+       edge. The model bench reruns the read bench's slowest read from
+       stored states and holds ``model_agreement`` on the worse of the two
+       comparisons.
+     - The window halving in the design failures. The model bench's
+       ``access_error_quiet_pct`` and ``access_error_slowest_pct`` in run G.
+   * - T5
+     - CI cost 2.5 times its two-core budget.
+     - serious
+     - Every macro run starts from stored states, both macro benches use
+       device bypass, and the offset search runs fewer steps. Looser step
+       control was measured for the checkerboard and rejected.
+     - Runs G and T in the README, and the pending row ``ci_budget`` while
+       either figure is over.
+   * - T6
+     - The published setup and hold were the input latch's, while every
+       macro bench held its inputs 9.7 ns before the edge.
+     - serious
+     - In the read bench's second half A, WE and D are valid only from
+       1.0 ns before to 0.3 ns after each edge, with their complements
+       outside. The bench prints the decode race's margin.
+     - The project rows ``single_select`` and ``read_bits`` at every corner,
+       and ``decode_margin_ns`` in the datasheet.
+   * - T7
+     - The droop bench drives SAE, PCH_B and the column select from undrooped
+       sources, and tt sample 8 of ``droop_shift_mismatch`` stands out.
+     - minor
+     - Open, for the amplifier work.
+     - ``droop_shift_mismatch``.
+   * - T8
+     - No bench read one word twice without a write between.
+     - minor
+     - The read bench reads word 9 twice in each half.
+     - The project row ``q_holds_on_reread`` and ``read_bits`` at every
+       corner.
+   * - T9
+     - In a write the read switch stays on, so both data lines discharge.
+     - minor
+     - Open, for the energy work.
+     - The row ``supply_current``.
+   * - T10
+     - The delay chain's comment said its NMOS sets the delay, while half of
+       its edges are driven by PMOS.
+     - minor
+     - The chain leaves with the replica timer.
+     - ``bitline_split`` and ``data_line_split`` at fs.
+   * - T11
+     - The kickback row watches the bitline, which the isolation shields,
+       while the data lines' fall at the decision has no figure.
+     - minor
+     - Open, for the amplifier work.
+     - ``kickback``.
+
+Findings on the plan for the work beyond the specification
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The self-timed read alone could not bring the supply current to a
+       175 uA row.
+     - serious
+     - Open, for the energy work.
+     - The row ``supply_current``.
+   * - P2
+     - The output-latch fix assumed the amplifier's polarity.
+     - serious
+     - Open, for the amplifier work.
+     - ``q_holds_in_writes``.
+   * - P3
+     - Replica cells would hold a state that nothing sets.
+     - serious
+     - Open, for the replica timer.
+     - None yet.
+   * - P4
+     - The two-core limit was not shown to be reachable.
+     - serious
+     - The model's comparison reruns three or four cycles, fine steps are
+       kept to windows around each read, and the CPU time of each bench is
+       in the README.
+     - Runs G and T in the README.
+   * - P5
+     - A setup and hold window in the quiet cycles would have raised the
+       supply current measured there.
+     - serious
+     - The window and the second read of one word are on the drooped half,
+       outside the quiet cycles.
+     - The supply current with and without the window on the same tree, in
+       the README.

@@ -148,8 +148,9 @@ Undecided steps at ss on the drawn slice
 
 Droop settings lost between steps
    ngspice's ``reset`` reloads the deck and drops earlier ``alter`` commands,
-   so the offset and droop benches lost their bisection setting. Each step now
-   resets before it alters the sources.
+   so the offset and droop benches lost their bisection setting. Each step then
+   reset before it altered the sources. The floating-line benches that
+   replaced them alter the sources before each run and never reset.
 
 Comparisons read as redirection
    In ngspice's control language ``<`` and ``>`` inside ``let`` are taken as
@@ -242,3 +243,80 @@ Kickback share depends on the split
    model takes the share at the larger split, nearer the macro's own, and
    uses it in the resolve time alone, because the offset is measured on the
    same floating lines.
+
+Run time and timing resolution
+------------------------------
+
+Macro runs started from the operating point
+   Every macro run found an operating point before its transient, which cost
+   the model bench's macro read minutes in gmin stepping and could stall at a
+   corner that CI does not run. The checkerboard and read benches now start
+   from stored states like the model bench: ``uic``, with ``.ic`` on every
+   bitcell, both output latch nodes, the precharged bitlines and data lines,
+   the amplifiers' reset outputs, the input latches and the supply node. At tt
+   the checkerboard then read 512 bits with 1.53333 ns and 455.848 mV, equal
+   to the run from the operating point in every printed digit. The read bench
+   at its 0.5 ns step limit gave 1.61868 against 1.61874 ns, equal splits,
+   11.35 against 11.32 mV of kickback and 241.457 against 241.452 uA. With
+   the stored states as its initial guess the operating point itself cost
+   only about 6 CPU-seconds of the read bench's 180.
+
+First read after a stored-state start
+   In the same pair of read benches the first read, cycle 1, reached Q
+   104 ps earlier from the stored states than from the operating point, with
+   27 mV less data-line split, while every later read moved by at most 2 ps.
+   Nets of the drawn slice that carry no label, such as the amplifier's
+   common source, cannot take an ``.ic`` and start from 0 V, which is the
+   likely cause, but it was not traced. Neither start sets the access or
+   split figures, which come from later reads, and the model bench keeps its
+   untimed settling read for the same reason.
+
+Access read late by the 0.5 ns step limit
+   At the read bench's 0.5 ns limit the slowest read at tt reached Q at
+   1.619 ns, 70 ps later than with a fine step, and the data-line split at
+   SAE was 26 mV high. A global 20 ps limit would have cost 2.8 times the
+   run. The stimulus now adds a dummy PWL source whose corners force a time
+   point every 40 ps from each read's rising edge for 3 ns, past the Q edge
+   at ss, and the 0.5 ns limit covers the rest. At tt the run cost 375 s
+   against 176 s at 0.5 ns, 495 s with 20 ps windows and 788 s with 10 ps.
+   Halving the window's step from 40 to 20 ps moved every access by at most
+   3.0 ps at tt and 4.3 ps at ss, and every data-line split by at most 1.4 mV
+   and 5.1 mV. From 20 to 10 ps at tt they moved by at most 0.5 ps and
+   0.5 mV. The access is therefore given to 10 ps and the splits to 5 mV.
+
+Device bypass from stored states
+   ``bypass=1`` had been rejected because it settled the read bench at -40 C
+   on a wrong operating point. From stored states there is no operating
+   point, and the read bench with 40 ps windows at all six of its conditions
+   (five corners and sf at -40 C) gave every access within 3.6 ps, every
+   data-line split within 1.4 mV, the kickback within 1.6 mV and the supply
+   current within 0.13 uA of the run without bypass, for 11 % less CPU time.
+   On the checkerboard at tt it read the same 512 bits with the minimum
+   split 0.06 mV lower and the slowest read, at the 0.5 ns limit, 6.5 ps
+   later, for 13 % less CPU time. Both macro benches use it.
+
+Looser tolerances and step control on the checkerboard
+   The checkerboard judges bits, so a looser setting may serve it alone if it
+   reads the same 512 bits with a minimum data-line split within 5 % of the
+   run at the default accuracy, at tt and at ss. Against that run with bypass
+   (993 s at tt and 1042 s at ss, 455.8 and 294.3 mV), ``abstol=1e-10`` with
+   ``vntol=1e-5`` read the same bits with 455.9 and 294.5 mV for 13 % and 6 %
+   less CPU time, and was adopted. ``trtol=15`` gave 379.4 mV at tt (-17 %)
+   and ``reltol=2e-3`` 402.6 mV (-12 %), and ``trtol=10`` 466.0 mV (+2.2 %)
+   at tt, but with the looser tolerances 278.0 mV at ss (-5.5 %), so none of
+   them was adopted. These runs shared the machine with up to nine others, so
+   their CPU times are good to about a tenth.
+
+Fewer bisection steps
+   Each offset bisection ran both ends of a ±50 mV interval and then ten
+   halvings, 12 transient runs, and the droop bench ran four bisections. The
+   search now starts on a ±12.5 mV bracket of the same grid, and each droop
+   search on 16 final steps around that run's quiet trip point. An end point
+   is run only when every step went one way, and the bracket then doubles and
+   moves out past it, up to the old interval. A bisection ends in the same
+   final bracket as before, so every offset and shift of the offset and droop
+   benches at tt (nominal and 8 samples), of 40 offset samples at tt, of 8
+   droop samples at each other corner and of the model's eight seeds came out
+   equal to 0.001 mV. The quiet search takes 8 runs and each droop search 4,
+   so the droop bench at tt took 193 transient runs against 432. Sample 8 at
+   tt, whose droop shift is 4.31 mV, widened twice and took 33 runs.

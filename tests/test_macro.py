@@ -59,3 +59,59 @@ def test_checkerboard_plan_reads_every_word_twice():
     expected = stimulus.expected_reads(stimulus.checkerboard_plan(), stimulus.checkerboard_initial())
     assert len(expected) == 128
     assert sum(bin(word).count("1") for word in expected.values()) == 256
+
+
+NARROW_PLAN = [Operation(True, 5, 0x3, narrow_inputs=True), Operation(False, 5, narrow_inputs=True)]
+
+
+@pytest.mark.parametrize("name", ["macro_selects.txt", "macro_selects_swapped.txt"])
+def test_decode_margin_is_the_least_of_the_narrowed_cycles(name):
+    record = measure.read_columns(CASES / name)
+    assert macro.decode_margin_ns(record, NARROW_PLAN, [5, 15], 1.8) == pytest.approx(0.7, abs=0.005)
+
+
+def test_decode_margin_needs_a_narrowed_cycle():
+    record = measure.read_columns(CASES / "macro_selects.txt")
+    plan = [Operation(True, 5, 0x3), Operation(False, 5)]
+    with pytest.raises(measure.MeasureError):
+        macro.decode_margin_ns(record, plan, [5, 15], 1.8)
+
+
+def test_wrong_wordline_counts_only_while_the_wordline_enable_is_high():
+    record = measure.read_columns(CASES / "macro_selects.txt")
+    assert macro.wrong_selects(record, NARROW_PLAN, [5, 15], 1.8) == 1
+
+
+def test_wrong_select_needs_the_wordlines():
+    record = measure.read_columns(CASES / "macro_four_cycles.txt")
+    with pytest.raises(measure.MeasureError):
+        macro.wrong_selects(record, PLAN, [5, 15, 25, 35], 1.8)
+
+
+def test_q_moves_only_in_the_reads_of_a_known_record():
+    record = measure.read_columns(CASES / "macro_four_cycles.txt")
+    edges = [5, 15, 25, 35]
+    assert macro.cycles_moving_q(record, [1, 3], edges, 1.8) == 2
+    assert macro.cycles_moving_q(record, [0, 2], edges, 1.8) == 0
+    assert macro.writes_moving_q(record, PLAN, edges, 1.8) == 0
+
+
+def test_reread_is_a_read_of_the_word_just_read():
+    plan = [Operation(False, 9), Operation(False, 9), Operation(True, 9, 1), Operation(False, 9),
+            Operation(False, 8)]
+    assert stimulus.rereads(plan) == [1]
+    assert stimulus.rereads(stimulus.read_plan()) == [16, 33]
+
+
+def test_narrow_inputs_leave_the_value_only_inside_the_window():
+    levels = [0, 1, 1]
+    points = stimulus._pwl(levels, [False, True, True])
+    edge = stimulus.rising_edge_ns
+    middles = [round((a[0] + b[0]) / 2, 3) for a, b in zip(points[1::2], points[2::2])]
+    assert middles == [
+        round(edge(1) - stimulus.SETUP_NS, 3),
+        round(edge(1) + stimulus.HOLD_NS, 3),
+        round(edge(2) - stimulus.SETUP_NS, 3),
+        round(edge(2) + stimulus.HOLD_NS, 3),
+    ]
+    assert [level for _, level in points[2::2]] == [1, 0, 1, 0]
