@@ -96,43 +96,46 @@ the slice is drawn.
 =====================================  =======  =======  =======  ======  ==========================  ====
 Characteristic                         min      typ      max      unit    source                      run
 =====================================  =======  =======  =======  ======  ==========================  ====
-read access time, read bench           1.251    1.615    2.443    ns      macro, extracted slice      D
-read access time, model bench read     1.237    1.555    2.262    ns      macro, extracted slice      M
-read access time, model                1.165    1.503    2.216    ns      model                       M
-supply current, 100 MHz, W and R       209.5    241.5    305.2    uA      macro, extracted slice      D
-bitline split at SAE                   933      1437     1500     mV      macro, extracted slice      D
-data-line split at SAE                 264      441      585      mV      macro, extracted slice      D
-kickback on the high bitline           10.1     12.6     30.6     mV      macro, extracted slice      D
-sense offset sigma, 8 samples          1.74     1.74     2.41     mV      extracted slice             D
-sense offset sigma, 40 samples                  3.08              mV      extracted slice             D
-offset without mismatch                -0.106   -0.102   0.099    mV      extracted slice             D
-offset shift, 100 mV droop at SAE      -0.20    0.09     0.12     mV      extracted slice             D
-offset shift, 8 samples, largest                4.31     4.31     mV      extracted slice             D
-read static noise margin               290.4    400.2    410.9    mV      schematic                   D
-read failures per bit at 80 mV split   -161     -139     -110     log10   model, an extrapolation     M
+read access time, read bench           1.21     1.55     2.39     ns      macro, extracted slice      G
+read access time, model bench read     1.237    1.555    2.262    ns      macro, extracted slice      G
+read access time, model                1.165    1.503    2.216    ns      model                       G
+supply current, 100 MHz, W and R       209.4    241.35   304.3    uA      macro, extracted slice      G
+bitline split at SAE                   850      1400     1435     mV      macro, extracted slice      G
+data-line split at SAE                 250      415      550      mV      macro, extracted slice      G
+kickback on the high bitline           12.3     15.1     34.4     mV      macro, extracted slice      G
+sense offset sigma, 8 samples          1.74     1.74     2.41     mV      extracted slice             G
+sense offset sigma, 40 samples                  3.08              mV      extracted slice             G
+offset without mismatch                -0.106   -0.102   0.099    mV      extracted slice             G
+offset shift, 100 mV droop at SAE      -0.20    0.09     0.12     mV      extracted slice             G
+offset shift, 8 samples, largest                4.31     4.31     mV      extracted slice             G
+read static noise margin               290.4    400.2    410.9    mV      schematic                   G
+read failures per bit at 80 mV split   -161     -139     -110     log10   model, an extrapolation     G
 sense input noise, 1 MHz to 5 GHz      0.68     0.70     1.23     mV rms  extracted slice, estimate   N
 =====================================  =======  =======  =======  ======  ==========================  ====
 
 The supply current is judged at tt alone, where the specification sets it at
-no more than 250 uA. The data-line split's minimum, 264 mV, is at sf and
+no more than 250 uA. The data-line split's minimum, 250 mV, is at sf and
 -40 C, which the project adds to the five corners because the PMOS read switch
-is weakest there. The read access time of the model bench is shorter than the
-read bench's, because its macro read has no droop and is stepped at 50 ps
-against the read bench's 0.5 ns (see the design failures). The offset sigma of
-8 samples is the project's own row at every corner, while the 40-sample figure
-at tt is the specification's.
+is weakest there. The model bench's own read is quiet and stepped at 50 ps,
+while the read bench's slowest read carries a droop and narrowed inputs, so
+the read bench's access is the longer one. The offset sigma of 8 samples is
+the project's own row at every corner, while the 40-sample figure at tt is
+the specification's. The offset figures and the SNM of run G equal those of
+run D, since the offset search ends in the same final bracket as before. The
+checkerboard is stepped at 0.5 ns outside its edges, so its slowest read is
+a coarse figure beside the read bench's.
 
 Each corner in full:
 
 ==================================  ======  ======  ======  ======  ======  ======
 Figure                              tt      ss      ff      sf      fs      unit
 ==================================  ======  ======  ======  ======  ======  ======
-read access time, read bench        1.615   2.443   1.251   2.088   2.122   ns
-checkerboard, slowest read          1.533   2.327   1.213   2.008   2.047   ns
-supply current                      241.5   209.5   305.2   216.3   235.4   uA
-bitline split at SAE                1437    1343    1500    1462    933     mV
-data-line split at SAE              441     292     585     447     432     mV
-kickback on the high bitline        12.6    19.1    30.6    10.1    25.2    mV
+read access time, read bench        1.55    2.39    1.21    2.00    2.04    ns
+checkerboard, slowest read          1.538   2.358   1.212   2.000   2.031   ns
+supply current                      241.35  209.4   304.3   216.2   235.6   uA
+bitline split at SAE                1400    1310    1435    1435    850     mV
+data-line split at SAE              415     265     550     415     400     mV
+kickback on the high bitline        15.1    20.3    34.4    12.3    28.0    mV
 sense offset sigma, 8 samples       1.74    1.92    2.41    1.87    1.78    mV
 offset shift, 8 samples, largest    4.31    0.38    0.55    0.58    0.48    mV
 read static noise margin            400.2   405.8   354.7   290.4   410.9   mV
@@ -168,7 +171,9 @@ Curves
 
    Read access time at each corner: the read bench on the macro with the
    extracted slice (run D), on the schematic slice (run S), and the model
-   (run M).
+   (run M). The read bench was then stepped at 0.5 ns throughout, and its
+   figures lie 38 to 88 ps above the fine-stepped ones of run G in the tables
+   above.
 
 .. figure:: offset_histogram.png
 
@@ -268,8 +273,8 @@ The planted fault ``latch_nmos_minimum`` leaves the latch NMOS at the kit's
 minimum size in the schematic and the drawn slice. The model then puts the
 offset sigma at 37.7 mV (21.0 mV over eight samples) and the failure
 probability at 80 mV at 10^-1.70, which fails the project row at 1e-9, while
-the model still agrees with the macro within 3.7 % (the fault's rerun in
-run E, and 4.0 % in run F on the earlier form of the read).
+the model still agrees with the macro within 4.5 % on the worse of its two
+reads (the fault's rerun in run G, 3.7 % in run E on the quiet read alone).
 
 Runs
 ----
@@ -285,5 +290,7 @@ H      ``signoff sim signoff/biolat.toml setup_hold --corner tt,ss,ff,sf,fs``   
 M      ``signoff sim signoff/biolat.toml model --corner tt,ss,ff,sf,fs``                bb371c2    extracted, and model
 F      run M at tt on a copy with the patch ``latch_nmos_minimum`` and ``make layout``  e339b21    extracted, faulted
 E      ``bash .ci/run`` on a clean clone, with the faults' reruns                       c30ba5b    extracted, and model
+G      ``bash .ci/run`` on a clean clone, held to six cores, beside run T                008bc33    extracted, and model
+T      ``bash .ci/run`` on a clean clone, held to two cores, beside run G                008bc33    extracted, and model
 N      ``signoff sim signoff/biolat.toml sense_noise --corner tt,ss,ff,sf,fs``          8fe8801    extracted
 =====  ===============================================================================  =========  ====================

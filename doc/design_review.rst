@@ -230,8 +230,8 @@ model's rows name, are listed in the datasheet.
        the model's failure estimate at the 80 mV split floor at tt.
      - The planted circuit fault ``latch_nmos_minimum``, which fails
        ``read_failure_80mv`` (10^-1.70 against 1e-9) while
-       ``model_agreement`` stays at -4.0 % in run F and -3.7 % in the
-       fault's rerun of CI run E (README).
+       ``model_agreement`` stays at -4.0 % in run F, -3.7 % in the
+       fault's rerun of CI run E and -4.5 % in that of run G (README).
    * - M3
      - Once the slice's five blocks leave the cell list, LVS cannot find
        their subcircuits.
@@ -294,7 +294,7 @@ CI runs of the README.
      - serious
      - Open. The current is to be measured by block, and the self-timed read
        is to end the wordline at SAE.
-     - The row ``supply_current``, 241.3 uA at tt in run G.
+     - The row ``supply_current``, 241.35 uA at tt in run G.
    * - T2
      - The floating data lines collapse to about the pair's threshold when the
        tail turns on, and the latch regenerates through the starved pair.
@@ -322,8 +322,8 @@ CI runs of the README.
      - Every macro run starts from stored states, both macro benches use
        device bypass, and the offset search runs fewer steps. Looser step
        control was measured for the checkerboard and rejected.
-     - Runs G and T in the README, and the pending row ``ci_budget`` while
-       either figure is over.
+     - Run T, 85.2 minutes held to two cores, and run G, 179.5
+       CPU-minutes, in the README.
    * - T6
      - The published setup and hold were the input latch's, while every
        macro bench held its inputs 9.7 ns before the edge.

@@ -247,6 +247,11 @@ Kickback share depends on the split
 Run time and timing resolution
 ------------------------------
 
+The comparisons in this section are ``signoff sim`` runs of one bench on the
+macro with the extracted slice, made on copies of the working tree on the
+way to commit 008bc33, each copy differing from its partner only in the
+setting named. They ran at tt unless a corner is named.
+
 Macro runs started from the operating point
    Every macro run found an operating point before its transient, which cost
    the model bench's macro read minutes in gmin stepping and could stall at a
@@ -255,7 +260,8 @@ Macro runs started from the operating point
    bitcell, both output latch nodes, the precharged bitlines and data lines,
    the amplifiers' reset outputs, the input latches and the supply node. At tt
    the checkerboard then read 512 bits with 1.53333 ns and 455.848 mV, equal
-   to the run from the operating point in every printed digit. The read bench
+   in every printed digit to the run from the operating point on commit
+   e6e7a8a, whose checkerboard stimulus differs only in the added ``.ic``. The read bench
    at its 0.5 ns step limit gave 1.61868 against 1.61874 ns, equal splits,
    11.35 against 11.32 mV of kickback and 241.457 against 241.452 uA. With
    the stored states as its initial guess the operating point itself cost
@@ -274,8 +280,7 @@ First read after a stored-state start
 Access read late by the 0.5 ns step limit
    At the read bench's 0.5 ns limit the slowest read at tt reached Q at
    1.619 ns, 70 ps later than with a fine step, and the data-line split at
-   SAE was 26 mV high. A global 20 ps limit would have cost 2.8 times the
-   run. The stimulus now adds a dummy PWL source whose corners force a time
+   SAE was 26 mV high. The stimulus now adds a dummy PWL source whose corners force a time
    point every 40 ps from each read's rising edge for 3 ns, past the Q edge
    at ss, and the 0.5 ns limit covers the rest. At tt the run cost 375 s
    against 176 s at 0.5 ns, 495 s with 20 ps windows and 788 s with 10 ps.
@@ -320,3 +325,11 @@ Fewer bisection steps
    equal to 0.001 mV. The quiet search takes 8 runs and each droop search 4,
    so the droop bench at tt took 193 transient runs against 432. Sample 8 at
    tt, whose droop shift is 4.31 mV, widened twice and took 33 runs.
+
+CI held to two cores
+   With these levers a clean clone's ``.ci/run`` held to two cores took 85.2
+   minutes of wall time and 162.4 CPU-minutes (run T in the README), and
+   another held to the other six cores beside it took 179.5 CPU-minutes in
+   36.1 minutes (run G). Both ended SIGNOFF PASS for both configurations.
+   The eight checkerboard runs still take about two thirds of it, 114 to 125
+   CPU-minutes, and the read bench with its fine steps 27 to 32.

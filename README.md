@@ -57,7 +57,8 @@ amplifier's inner nodes. Every macro bench simulates the slice's extraction.
 
 Bit b of the word at column address c is stored in column 4b + c, so each
 slice serves one data bit. Inputs are sampled by latches that close within
-about 0.1 ns of the rising edge and may change from 0.3 ns after it.
+about 0.1 ns of the rising edge. They must be valid from 1.0 ns before the
+edge and may change from 0.3 ns after it.
 
 ## Results
 
@@ -66,67 +67,90 @@ every figure by corner with its source and run.
 
 | run | what was run | commit | slice |
 |---|---|---|---|
-| B | `bash .ci/run` on a clean clone, on six cores | 357bb46 | extracted |
-| C | `bash .ci/run` on a clean clone, on two cores | 74ada52 | extracted |
+| G | `bash .ci/run` on a clean clone with an empty HOME, held to cores 2 to 7 | 008bc33 | extracted, and the model |
+| T | the same on another clean clone, held to cores 0 and 1, beside run G | 008bc33 | extracted, and the model |
 | S | `signoff sim signoff/biolat.toml read offset droop snm --schematic --corner tt,ss,ff,sf,fs` | 74ada52 | schematic |
-| M | `signoff sim signoff/biolat.toml model --corner tt,ss,ff,sf,fs` | bb371c2 | extracted, and the model |
-| E | `bash .ci/run` on a clean clone, on eight cores | c30ba5b | extracted, and the model |
+| E | `bash .ci/run` on a clean clone, on eight cores, before the read bench was stepped finely | c30ba5b | extracted, and the model |
 
-Runs B and C build the same circuits, since the commits between them change
-only comments and documents. In B and C every macro bench and the offset and
-droop benches simulate the extraction of the drawn slice, with the control,
-latches, decoders and bitcells still from their schematics. Run S puts the
-schematic slice in their place. The checkerboard was not run on the schematic
-slice after the first cut, and the SNM bench simulates the bitcell's
-schematic in both. Run M simulates the model's blocks with the extracted
-slice and runs the model in Icarus Verilog. The worst figure is taken over
-the five corners of the specification unless the where column names fewer.
+The commits after 008bc33 change only documents and the pending list. In runs G and T every macro
+bench and the offset and droop benches simulate the extraction of the drawn
+slice, with the control, latches, decoders and bitcells still from their
+schematics. Run S puts the schematic slice in their place, on the earlier
+read bench that was stepped at 0.5 ns throughout and held its inputs for
+9.7 ns. The checkerboard was not run on the schematic slice after the first
+cut, and the SNM bench simulates the bitcell's schematic in both. The model
+bench simulates the model's blocks with the extracted slice and runs the
+model in Icarus Verilog. The worst figure is taken over the five corners of
+the specification unless the where column names fewer. The access is given
+to 10 ps and the splits to 5 mV, the resolution that halving the read bench's
+fine step shows (design failures).
 
-| row | limit | extracted slice, run B | where | schematic, run S | where |
+| row | limit | extracted slice, run G | where | schematic, run S | where |
 |---|---|---|---|---|---|
 | function_tt, checkerboard read back | 512 bits | 512 | tt | not run | |
 | function, checkerboard read back | 512 bits | 512 | every corner | not run | |
 | function_mismatch | 512 bits | 512 | 3 samples at tt | not run | |
-| access_time | at most 4 ns | 2.443 ns | ss | 2.079 ns | ss |
+| access_time | at most 4 ns | 2.39 ns | ss | 2.079 ns | ss |
 | offset_sigma | at most 10 mV | 3.08 mV | 40 samples at tt | 3.95 mV | 40 samples at tt |
 | droop_shift | within 10 mV | -0.20 mV | fs | 0.10 mV | ff |
-| bitline_split | at least 80 mV | 1343 mV | ss | 1569 mV | ss |
+| bitline_split | at least 80 mV | 1310 mV | ss | 1569 mV | ss |
 | read_snm | at least 120 mV | 290 mV | sf | 290 mV | sf |
-| supply_current | at most 250 uA | 241.5 uA | tt | 199.0 uA | tt |
-| model_agreement, run M | within 10 % | -5.8 % (model 1.165 ns, macro 1.237 ns) | ff | not run | |
+| supply_current | at most 250 uA | 241.35 uA | tt | 199.0 uA | tt |
+| model_agreement | within 10 % | -7.3 % (model 2.216 ns, macro 2.390 ns) | ss | not run | |
 | offset_sigma_stretch | at most 5 mV | 3.08 mV | 40 samples at tt | 3.95 mV | 40 samples at tt |
-| access_time_stretch | at most 2.5 ns | 2.443 ns | ss | 2.079 ns | ss |
+| access_time_stretch | at most 2.5 ns | 2.39 ns | ss | 2.079 ns | ss |
 | droop_shift_mismatch (project) | within 10 mV | 4.31 mV | 8 samples at each corner, worst at tt | 0.83 mV | 8 samples at each corner, worst at sf |
 | offset_sigma_corners (project) | at most 10 mV | 2.41 mV | 8 samples at each corner, worst at ff | 3.91 mV | 8 samples at each corner, worst at ff |
 | offset_nominal (project) | within 2 mV | -0.11 mV | ff | -0.28 mV | sf |
-| kickback (project) | at most 100 mV | 30.6 mV | ff | 60.4 mV | ff |
-| data_line_split (project) | at least 80 mV | 292 mV | ss | 457 mV | ss |
-| data_line_split_sf_cold (project) | at least 80 mV | 264 mV | sf at -40 C | 439 mV | sf at -40 C |
-| read_bits (project) | 64 bits | 64 | every corner | 64 | every corner |
+| kickback (project) | at most 100 mV | 34.4 mV | ff | 60.4 mV | ff |
+| data_line_split (project) | at least 80 mV | 265 mV | ss | 457 mV | ss |
+| data_line_split_sf_cold (project) | at least 80 mV | 250 mV | sf at -40 C | 439 mV | sf at -40 C |
+| read_bits (project) | 72 bits | 72 | every corner | 64 of 64 | every corner |
 | q_holds_in_writes (project) | 0 cycles | 0 | every corner | 0 | every corner |
-| read_failure_80mv (project), run M | log10 at most -9 | -139.2, from the model | tt | not run | |
+| q_holds_on_reread (project) | 0 cycles | 0 | every corner | not run | |
+| single_select (project) | 0 lines | 0 | every corner | not run | |
+| read_failure_80mv (project) | log10 at most -9 | -139.2, from the model | tt | not run | |
 
-With the extracted slice (run B) the access time is 1.615 ns at tt, 1.251 ns
-at ff, 2.088 ns at sf and 2.122 ns at fs, and the kickback on the selected
-high bitline is 12.6 mV at tt, 19.1 mV at ss, 10.1 mV at sf and 25.2 mV at fs,
-at most 2.7 % of the bitline split. At tt these falls come from the drooped
-reads, where the supply's fall pulls the high bitline down, and in the quiet
-reads the high bitline does not fall after SAE. Before the isolation pair was
-added the high bitline fell 549 mV at tt on the schematic, 32 % of the split.
-The offset sigma over 8 samples is 1.74 mV at tt, 1.92 mV at ss, 2.41 mV at
-ff, 1.87 mV at sf and 1.78 mV at fs.
+The read bench steps each read at 40 ps for 3 ns from its rising edge. With
+the extracted slice (run G) its access is 1.55 ns at tt, 1.21 ns at ff,
+2.00 ns at sf and 2.04 ns at fs. Before the fine step, at 0.5 ns throughout,
+it was 1.615, 2.443, 1.251, 2.088 and 2.122 ns at tt, ss, ff, sf and fs
+(run E). The slowest read is the drooped
+read of word 8 after writes to words 8 and 9 at every corner but ff, where it
+is a quiet read of word 63. The kickback on the selected high bitline is
+15.1 mV at tt, 20.3 mV at ss, 12.3 mV at sf and 28.0 mV at fs, at most 3.2 %
+of the bitline split, and it comes from the drooped reads, where the supply's
+fall pulls the high bitline down. The offset sigma over 8 samples is 1.74 mV
+at tt, 1.92 mV at ss, 2.41 mV at ff, 1.87 mV at sf and 1.78 mV at fs.
 
-The real-valued model, `model/biolat_model.sv`, takes its terms at each corner
-from block benches that the model bench runs there, and runs in Icarus
-Verilog. Against the macro's own read of the model bench (run M) it is 1.503
-against 1.555 ns at tt, 2.216 against 2.262 ns at ss, 1.165 against 1.237 ns
-at ff, 1.948 against 1.989 ns at sf and 2.000 against 2.037 ns at fs. Its
-read-failure estimate at the 80 mV split floor is 10^-139 per bit read at tt,
-an extrapolation far into the tail of a sigma fitted to eight samples, and
-its March C- over 10,048 simulated macros agrees with the estimate wherever
-ten failures are expected. With the planted fault `latch_nmos_minimum`, the
-latch NMOS at the kit's minimum size, the estimate rises to 10^-1.7 and the
-row fails.
+In the second half of the read bench A, WE and D are valid only from 1.0 ns
+before to 0.3 ns after each rising edge and carry their complements outside.
+Every cycle raised only the addressed wordline and column select, and the
+decode race, from the last predecode line crossing mid-rail to WLE rising,
+had at least 0.84 ns of margin at ss, 0.90 ns at tt and 0.83 ns at sf and
+-40 C. The supply current is averaged over the quiet cycles of the first
+half, which keep 9.7 ns of setup. On one tree at tt, with the narrowed
+inputs and without them, it was 241.350 uA both times, while the average
+over the second half rose from 241.5 to 348.2 uA with them. Word 9 is read
+twice with no write between in each half, and Q did not move in the second
+read at any corner.
+
+The real-valued model, `model/biolat_model.sv`, takes its terms at each
+corner from block benches that the model bench runs there, and runs in
+Icarus Verilog. The model bench compares it with two reads of the macro: its
+own quiet five-cycle read, and a rerun from stored states of the read bench's
+slowest read at the corner, which lands within 1 ps of that read in the read
+bench. `model_agreement` holds the worse of the two. The model is 1.503
+against 1.555 and 1.549 ns at tt, 2.216 against 2.262 and 2.390 ns at ss,
+1.165 against 1.237 and 1.213 ns at ff, 1.948 against 1.989 and 2.000 ns at
+sf and 2.000 against 2.037 and 2.038 ns at fs. It is fast at every corner,
+most against the drooped read at ss, since it has no term for the droop's
+effect on timing. Its read-failure estimate at the 80 mV split floor is
+10^-139 per bit read at tt, an extrapolation far into the tail of a sigma
+fitted to eight samples, and its March C- over 10,048 simulated macros
+agrees with the estimate wherever ten failures are expected. With the
+planted fault `latch_nmos_minimum`, the latch NMOS at the kit's minimum size,
+the estimate rises to 10^-1.7 and the row fails.
 
 One mismatch sample stands out in droop_shift_mismatch. At tt, sample 8
 shifts by 4.31 mV when the droop's falling edge ends at SAE (8.99 mV against
@@ -135,36 +159,37 @@ not been found yet.
 
 ### Run time
 
-Each ngspice run has one thread. Run B kept six runs on six cores and run C
-two on two, while the two runs shared the machine, so every run below was
-slowed by the others' memory traffic. A checkerboard run at tt alone on an
-idle core took 27.3 CPU-minutes, of which 82 % went into device evaluation,
-over 24,077 time points at 4.8 Newton iterations each.
+Each ngspice run has one thread. Run T held a clean clone's `.ci/run` to two
+cores (`taskset -c 0,1`) and run G another to the other six, started within a
+minute of each other, so for the first 36 minutes every run shared the
+machine's memory traffic with up to seven others. The times of single runs
+are their wall times, which equal their CPU times with one thread a core.
 
-| bench | runs in CI | one run at tt | slowest run | all runs |
-|---|---|---|---|---|
-| checkerboard | 8 | 42.4 min | 43.9 min, tt sample 2 | 328 min |
-| read | 6 | 10.8 min | 11.3 min at ff | 62 min |
-| offset | 77 | 11 s | 19 s | 19 min |
-| droop | 45 | 49 s | 86 s | 43 min |
-| snm | 5 | 2 s | 2 s | 0.1 min |
-| droop, slice configuration | 5 | 49 s | 63 s | 4.8 min |
-| model, run M | 5 | 4.3 min | 4.7 min at ff | 22.1 min |
-| DRC, LVS and extraction of the slice | 1 | | | 0.2 min |
+| bench | runs in CI | one run at tt, T | slowest run, T | all runs, T | all runs, G |
+|---|---|---|---|---|---|
+| checkerboard | 8 | 15.5 min | 16.2 min at ss | 113.8 min | 125.4 min |
+| read | 6 | 4.7 min | 4.8 min at ss | 27.3 min | 31.5 min |
+| model | 5 | 2.2 min | 2.3 min at fs | 11.2 min | 12.5 min |
+| droop | 45 | 5 s | 8 s, tt sample 8 | 4.1 min | 3.8 min |
+| offset | 77 | 2 s | 3 s | 2.9 min | 3.5 min |
+| snm | 5 | 1 s | 1 s | 0.0 min | 0.0 min |
+| fault reruns: snm, offset, model | 5, 5, 1 | | 2.6 min, model at tt | 3.1 min | 2.9 min |
+| droop, slice configuration | 5 | 7 s | 7 s | 0.5 min | 0.5 min |
+| DRC, LVS and extraction of the slice | 1 | | | 0.1 min | 0.1 min |
 
-Run B's whole `.ci/run` took 455 CPU-minutes (27,181 s of user and 125 s of
-system time) in 82.6 minutes on six cores. Run C took 386 CPU-minutes
-(23,113 s and 69 s) in 198.6 minutes on two cores, and every figure of its
-sign-off equals run B's. Run E, with the model bench and its planted fault
-added, took 454 CPU-minutes (27,123 s and 137 s) in 66.7 minutes on eight
-cores. Its model runs took 26.1 minutes in all and 5.8 minutes at the
-slowest corner, its checkerboards 329 minutes, and it ended SIGNOFF PASS for
-both configurations with every figure of the earlier benches unchanged. All
-three are well over the budget of 180 CPU-minutes that fits 120 minutes on
-two cores, and on a two-core machine CI does not finish in time. The eight checkerboard runs take most of it, and the
-specification fixes their number. KLU is the only solver setting adopted.
-Looser time-step control and device bypass, which saved more, moved a figure
-or found a wrong operating point, as the design failures record.
+Run T took 85.2 minutes of wall time and 162.4 CPU-minutes (9,672 s of user
+and 74 s of system time), within the 110 minutes that CI's 120-minute limit
+leaves on two cores. Run G took 179.5 CPU-minutes (10,679 s and 88 s) in
+36.1 minutes on six cores, within the aim of 180. Both ended SIGNOFF PASS
+for both configurations with the same figures. The levers were a start from
+stored states in every macro run, device bypass in both macro benches, the
+looser absolute tolerances of the checkerboard, and a bisection that starts
+on a narrow bracket. The fine step in each read's window and the model's
+rerun of the slowest read added time back. Before them, run E took 454
+CPU-minutes. The same circuits have taken about half as long on another
+machine of this kind, so CPU times of different machines compare only
+roughly, and the design failures give what each lever is worth as a ratio
+on one machine.
 
 ## Running it
 
