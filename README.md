@@ -72,18 +72,19 @@ every figure by corner with its source and run.
 | S | `signoff sim signoff/biolat.toml read offset droop snm --schematic --corner tt,ss,ff,sf,fs` | 74ada52 | schematic |
 | E | `bash .ci/run` on a clean clone, on eight cores, before the read bench was stepped finely | c30ba5b | extracted, and the model |
 
-The commits after 008bc33 change only documents and the pending list. In runs G and T every macro
-bench and the offset and droop benches simulate the extraction of the drawn
-slice, with the control, latches, decoders and bitcells still from their
-schematics. Run S puts the schematic slice in their place, on the earlier
-read bench that was stepped at 0.5 ns throughout and held its inputs for
-9.7 ns. The checkerboard was not run on the schematic slice after the first
-cut, and the SNM bench simulates the bitcell's schematic in both. The model
-bench simulates the model's blocks with the extracted slice and runs the
-model in Icarus Verilog. The worst figure is taken over the five corners of
-the specification unless the where column names fewer. The access is given
-to 10 ps and the splits to 5 mV, the resolution that halving the read bench's
-fine step shows (design failures).
+The commits after 008bc33 change only documents, the pending list and the
+stimulus generator's structure, whose includes stay byte for byte the same. In
+runs G and T every macro bench and the offset and droop benches simulate the
+extraction of the drawn slice, with the control, latches, decoders and
+bitcells still from their schematics. Run S puts the schematic slice in their
+place, on the earlier read bench that was stepped at 0.5 ns throughout and
+held its inputs for 9.7 ns. The checkerboard was not run on the schematic
+slice after the first cut, and the SNM bench simulates the bitcell's schematic
+in both. The model bench simulates the model's blocks with the extracted slice
+and runs the model in Icarus Verilog. The worst figure is taken over the five
+corners of the specification unless the where column names fewer. The access
+is given to 10 ps and the splits to 5 mV, the resolution that halving the read
+bench's fine step shows (design failures).
 
 | row | limit | extracted slice, run G | where | schematic, run S | where |
 |---|---|---|---|---|---|
