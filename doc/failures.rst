@@ -244,6 +244,19 @@ Kickback share depends on the split
    uses it in the resolve time alone, because the offset is measured on the
    same floating lines.
 
+Model fast against the access row's read
+   The model bench compared the model only with its own quiet read, while the
+   access row is judged on the read bench's slowest read, which is drooped
+   and has narrowed inputs at every corner but ff. Against a rerun of that
+   read the model is -2.9 % at tt, -7.3 % at ss, -4.0 % at ff, -2.6 % at sf
+   and -1.9 % at fs (run G), against -3.4, -2.0, -5.8, -2.1 and -1.8 % on the
+   quiet read, and the row now holds the worse. The model has no term for the
+   droop's effect on timing. Narrowing the inputs moved the slowest read at tt
+   by under 1 ps, so the 128 ps between the two macro reads at ss is most
+   likely the droop's. Its resolve and output
+   terms are to follow the amplifier's next form, so the bias was not traced
+   further.
+
 Run time and timing resolution
 ------------------------------
 
