@@ -337,7 +337,9 @@ Fewer bisection steps
    droop samples at each other corner and of the model's eight seeds came out
    equal to 0.001 mV. The quiet search takes 8 runs and each droop search 4,
    so the droop bench at tt took 193 transient runs against 432. Sample 8 at
-   tt, whose droop shift is 4.31 mV, widened twice and took 33 runs.
+   tt, whose droop shift is 4.31 mV, widened twice and took 33 runs. A search
+   that runs more than four times its halvings plus two steps stops the bench,
+   so a broken bracket update cannot loop until the time-out.
 
 CI held to two cores
    With these levers a clean clone's ``.ci/run`` held to two cores took 85.2
