@@ -320,8 +320,9 @@ CI runs of the README.
      - CI cost 2.5 times its two-core budget.
      - serious
      - Every macro run starts from stored states, both macro benches use
-       device bypass, and the offset search runs fewer steps. Looser step
-       control was measured for the checkerboard and rejected.
+       device bypass, the checkerboard looser tolerances, and the offset
+       search runs fewer steps. Looser step control was measured for the
+       checkerboard and rejected.
      - Run T, 85.2 minutes held to two cores, and run G, 179.5
        CPU-minutes, in the README.
    * - T6
