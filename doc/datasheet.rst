@@ -290,7 +290,7 @@ H      ``signoff sim signoff/biolat.toml setup_hold --corner tt,ss,ff,sf,fs``   
 M      ``signoff sim signoff/biolat.toml model --corner tt,ss,ff,sf,fs``                bb371c2    extracted, and model
 F      run M at tt on a copy with the patch ``latch_nmos_minimum`` and ``make layout``  e339b21    extracted, faulted
 E      ``bash .ci/run`` on a clean clone, with the faults' reruns                       c30ba5b    extracted, and model
-G      ``bash .ci/run`` on a clean clone, held to six cores, beside run T                008bc33    extracted, and model
-T      ``bash .ci/run`` on a clean clone, held to two cores, beside run G                008bc33    extracted, and model
+G      ``bash .ci/run`` on a clean clone, held to six cores, beside run T                38a03e0    extracted, and model
+T      ``bash .ci/run`` on a clean clone, held to two cores, beside run G                38a03e0    extracted, and model
 N      ``signoff sim signoff/biolat.toml sense_noise --corner tt,ss,ff,sf,fs``          8fe8801    extracted
 =====  ===============================================================================  =========  ====================

@@ -323,7 +323,7 @@ CI runs of the README.
        device bypass, the checkerboard looser tolerances, and the offset
        search runs fewer steps. Looser step control was measured for the
        checkerboard and rejected.
-     - Run T, 85.2 minutes held to two cores, and run G, 179.5
+     - Run T, 88.8 minutes held to two cores, and run G, 177.0
        CPU-minutes, in the README.
    * - T6
      - The published setup and hold were the input latch's, while every

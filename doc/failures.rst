@@ -342,9 +342,10 @@ Fewer bisection steps
    so a broken bracket update cannot loop until the time-out.
 
 CI held to two cores
-   With these levers a clean clone's ``.ci/run`` held to two cores took 85.2
-   minutes of wall time and 162.4 CPU-minutes (run T in the README), and
-   another held to the other six cores beside it took 179.5 CPU-minutes in
-   36.1 minutes (run G). Both ended SIGNOFF PASS for both configurations.
-   The eight checkerboard runs still take about two thirds of it, 114 to 125
-   CPU-minutes, and the read bench with its fine steps 27 to 32.
+   With these levers a clean clone's ``.ci/run`` held to two cores took
+   88.8 minutes of wall time and 169.3 CPU-minutes (run T in the README),
+   and another held to the other six cores beside it took 177.0 CPU-minutes
+   in 35.5 minutes (run G). A first pair on 008bc33 took 85.2 minutes and
+   162.4 CPU-minutes, and 179.5 CPU-minutes. Both ended SIGNOFF PASS for both configurations.
+   The eight checkerboard runs still take about two thirds of it, 119.7 to 124.1
+   CPU-minutes, and the read bench with its fine steps 24.3 to 29.8.

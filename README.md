@@ -67,13 +67,12 @@ every figure by corner with its source and run.
 
 | run | what was run | commit | slice |
 |---|---|---|---|
-| G | `bash .ci/run` on a clean clone with an empty HOME, held to cores 2 to 7 | 008bc33 | extracted, and the model |
-| T | the same on another clean clone, held to cores 0 and 1, beside run G | 008bc33 | extracted, and the model |
+| G | `bash .ci/run` on a clean clone with an empty HOME, held to cores 2 to 7 | 38a03e0 | extracted, and the model |
+| T | the same on another clean clone, held to cores 0 and 1, beside run G | 38a03e0 | extracted, and the model |
 | S | `signoff sim signoff/biolat.toml read offset droop snm --schematic --corner tt,ss,ff,sf,fs` | 74ada52 | schematic |
 | E | `bash .ci/run` on a clean clone, on eight cores, before the read bench was stepped finely | c30ba5b | extracted, and the model |
 
-The commits after 008bc33 change only documents, the pending list and the
-stimulus generator's structure, whose includes stay byte for byte the same. In
+The commits after 38a03e0 change only documents. In
 runs G and T every macro bench and the offset and droop benches simulate the
 extraction of the drawn slice, with the control, latches, decoders and
 bitcells still from their schematics. Run S puts the schematic slice in their
@@ -168,21 +167,24 @@ are their wall times, which equal their CPU times with one thread a core.
 
 | bench | runs in CI | one run at tt, T | slowest run, T | all runs, T | all runs, G |
 |---|---|---|---|---|---|
-| checkerboard | 8 | 15.5 min | 16.2 min at ss | 113.8 min | 125.4 min |
-| read | 6 | 4.7 min | 4.8 min at ss | 27.3 min | 31.5 min |
-| model | 5 | 2.2 min | 2.3 min at fs | 11.2 min | 12.5 min |
-| droop | 45 | 5 s | 8 s, tt sample 8 | 4.1 min | 3.8 min |
-| offset | 77 | 2 s | 3 s | 2.9 min | 3.5 min |
-| snm | 5 | 1 s | 1 s | 0.0 min | 0.0 min |
-| fault reruns: snm, offset, model | 5, 5, 1 | | 2.6 min, model at tt | 3.1 min | 2.9 min |
-| droop, slice configuration | 5 | 7 s | 7 s | 0.5 min | 0.5 min |
+| checkerboard | 8 | 15.2 min | 16.8 min at ss | 119.7 min | 124.1 min |
+| read | 6 | 5.3 min | 5.3 min at tt | 24.3 min | 29.8 min |
+| model | 5 | 2.1 min | 2.3 min at fs | 10.5 min | 12.9 min |
+| droop | 45 | 5 s | 7 s, tt sample 8 | 3.9 min | 4.2 min |
+| offset | 77 | 2 s | 3 s | 3.1 min | 3.1 min |
+| snm | 5 | 1 s | 1 s | 0.1 min | 0.1 min |
+| fault reruns: snm, offset, model | 5, 5, 1 | | 2.6 min, model at tt | 3.1 min | 3.0 min |
+| droop, slice configuration | 5 | 9 s | 9 s | 0.5 min | 0.4 min |
 | DRC, LVS and extraction of the slice | 1 | | | 0.1 min | 0.1 min |
 
-Run T took 85.2 minutes of wall time and 162.4 CPU-minutes (9,672 s of user
-and 74 s of system time), within the 110 minutes that CI's 120-minute limit
-leaves on two cores. Run G took 179.5 CPU-minutes (10,679 s and 88 s) in
-36.1 minutes on six cores, within the aim of 180. Both ended SIGNOFF PASS
-for both configurations with the same figures. The levers were a start from
+Run T took 88.8 minutes of wall time and 169.3 CPU-minutes (10,083 s of user
+and 75 s of system time), within the 110 minutes that CI's 120-minute limit
+leaves on two cores. Run G took 177.0 CPU-minutes (10,521 s and 96 s) in
+35.5 minutes on six cores, within the aim of 180. The same pair of runs on
+008bc33, which lacks the bisection's step-count guard, the stimulus writer's
+present structure and some documents, took 85.2 minutes and 162.4
+CPU-minutes held to two cores and 179.5 CPU-minutes on six. All four ended
+SIGNOFF PASS for both configurations with the same figures. The levers were a start from
 stored states in every macro run, device bypass in both macro benches, the
 looser absolute tolerances of the checkerboard, and a bisection that starts
 on a narrow bracket. The fine step in each read's window and the model's
