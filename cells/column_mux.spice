@@ -19,9 +19,13 @@ XEQ DL PCH_B DLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 .subckt column_mux_column BL BLB C WEN DL DLB WBL WBLB VDD VSS
 
-* read select
+* read select, SELECT_B = !(C & WRITE_B)
+* The read switch opens in writes, so the data lines keep their precharge and the
+* written bitline's partner is not shared with a data line.
 XSELP SELECT_B C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSELN SELECT_B C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, fan-out of 2.4 onto the two read switches, about 51 ps at tt and 59 ps at fs (inverter_delay.csv)
+XSELPWRITE SELECT_B WRITE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up, opens the read switch as the write switch closes
+XSELN SELECT_B C SELECT_STACK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series, doubled to keep the read select's fall near 51 ps at tt
+XSELNWRITE SELECT_STACK WRITE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRL BL SELECT_B DL VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; keeps the data-line split at SAE near half the bitline split at ss, 1.62 V, -40 C
 XRR BLB SELECT_B DLB VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
