@@ -37,9 +37,10 @@ class Read:
     data_line_split_mv: list = field(default_factory=list)
     bitline_split_mv: list = field(default_factory=list)
     kickback_mv: list = field(default_factory=list)
+    data_line_fall_mv: list = field(default_factory=list)
 
 
-def judge_reads(record, plan, initial, vdd, bitlines=False):
+def judge_reads(record, plan, initial, vdd, bitlines=False, amplifier=False):
     """Check every read of a plan against the memory contents it implies."""
     t = column(record, "time") * 1e9
     clock = column(record, "v(clk)")
@@ -91,8 +92,43 @@ def judge_reads(record, plan, initial, vdd, bitlines=False):
                 high = line if sign > 0 else line_bar
                 read.kickback_mv.append(1e3 * measure.largest_fall(t, high, when,
                                                                    when + KICKBACK_WINDOW_NS))
+            if amplifier:
+                read.data_line_fall_mv.append(1e3 * data_line_fall(record, t, bit, when, vdd))
         reads.append(read)
     return reads, clock_edges
+
+
+def decision_ns(record, t, bit, start, vdd):
+    """First time after start at which the amplifier's outputs stand half the supply apart."""
+    out = column(record, f"v(xdut.xslice{bit}.out)")
+    out_bar = column(record, f"v(xdut.xslice{bit}.outb)")
+    apart = np.abs(out - out_bar)
+    after = t >= start
+    found = measure.crossings(t[after], apart[after], vdd / 2, "rise")
+    if not found:
+        raise measure.MeasureError(f"slice {bit}: the amplifier did not decide after {start:g} ns")
+    return found[0]
+
+
+def data_line_fall(record, t, bit, when, vdd):
+    """How far the data lines fall from SAE to the decision, the larger of the two."""
+    decided = decision_ns(record, t, bit, when, vdd)
+    falls = []
+    for name in ("dl", "dlb"):
+        line = column(record, f"v(xdut.xslice{bit}.{name})")
+        falls.append(measure.value_at(t, line, when) - measure.value_at(t, line, decided))
+    return max(falls)
+
+
+def stored_both_high(record, vdd):
+    """Instants of the record at which both stored nodes of an output latch stand above
+    half the supply, over every slice."""
+    count = 0
+    for bit in range(SLICES):
+        stored = column(record, f"v(xdut.xslice{bit}.stored)")
+        stored_bar = column(record, f"v(xdut.xslice{bit}.stored_b)")
+        count += int(np.count_nonzero((stored > vdd / 2) & (stored_bar > vdd / 2)))
+    return count
 
 
 def summary(reads):

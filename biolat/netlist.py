@@ -45,7 +45,7 @@ def slice_netlist(cells):
         lines.append(f"XPRE{c} BL{c} BLB{c} PCH_B VDD VSS precharge\n")
     lines.append(f"XMUX {columns} C0 C1 C2 C3 WEN PCH_B SAE DL DLB WBL WBLB VDD VSS column_mux\n")
     lines.append("XWRITE D WEN PCH_B WBL WBLB VDD VSS write_driver\n")
-    lines.append("XSENSE DL DLB SAE OUT OUTB VDD VSS sense_amp\n")
+    lines.append("XSENSE DL DLB SAE PCH_B WEN OUT OUTB VDD VSS sense_amp\n")
     lines.append("XLATCH OUT OUTB Q STORED STORED_B VDD VSS output_latch\n")
     lines.append(".ends slice\n")
     return "".join(lines)

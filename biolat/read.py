@@ -9,7 +9,7 @@ def figures(folder):
     plan = stimulus.read_plan()
     vdd = macro.supply_voltage()
     reads, clock_edges = macro.judge_reads(record, plan, stimulus.read_initial(), vdd,
-                                           bitlines=True)
+                                           bitlines=True, amplifier=True)
     overall = macro.summary(reads)
     drooped = [read for read in reads if plan[read.cycle].droop]
     kick_mv, kick_share_pct = macro.kickback(reads)
@@ -22,9 +22,11 @@ def figures(folder):
         "dl_split_mv": overall["min_split_mv"],
         "kickback_mv": kick_mv,
         "kickback_share_pct": kick_share_pct,
+        "dl_fall_mv": max(f for read in reads for f in read.data_line_fall_mv),
         "idd_ua": macro.quiet_supply_current_ua(record, clock_edges, stimulus.QUIET_CYCLES),
         "correct_bits": overall["correct_bits"],
         "missing_edges": overall["missing_edges"],
+        "stored_both_high": macro.stored_both_high(record, vdd),
         "write_q_moves": macro.writes_moving_q(record, plan, clock_edges, vdd),
         "reread_q_moves": macro.cycles_moving_q(record, stimulus.rereads(plan), clock_edges, vdd),
         "wrong_selects": macro.wrong_selects(record, plan, clock_edges, vdd),

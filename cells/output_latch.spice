@@ -1,21 +1,19 @@
 * output_latch
 .subckt output_latch OUT OUTB Q STORED STORED_B VDD VSS
-* The sense amplifier outputs drive the bottom NMOS of each stack, so their gate load does
-* not depend on the stored value and adds no offset.
+* The amplifier's outputs rest low and only the winner rises, so a NOR latch sets on the
+* decision itself and holds in writes, where both outputs stay low.
 
-* STORED = !(OUTB & STORED_B)
-* The latch trips near 0.45 of VDD, below the winning output's lowest dip (0.53 of VDD at
-* ss with a 3 mV split) but well above the NMOS threshold, where a balanced NAND trips.
-XSP1 STORED OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide against a minimum stack to raise the trip point
-XSP2 STORED STORED_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, holds the state only
-XSN1 STORED STORED_B SET_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the stack only holds STORED low between reads
-XSN2 SET_STACK OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* STORED_B = !(OUT | STORED)
+XSP1 STORED_STACK_B OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSP2 STORED_B STORED STORED_STACK_B VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSN1 STORED_B OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum against the stacked pull-up, so the latch trips early on the rising output
+XSN2 STORED_B STORED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* STORED_B = !(OUT & STORED)
-XRP1 STORED_B OUT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRP2 STORED_B STORED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRN1 STORED_B STORED RESET_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRN2 RESET_STACK OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* STORED = !(OUTB | STORED_B)
+XRP1 STORED_STACK OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRP2 STORED STORED_B STORED_STACK VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRN1 STORED OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRN2 STORED STORED_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffer
 XBP Q STORED_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 290 uA at full drive (gmid_pfet_01v8.csv) takes 20 fF to mid-rail in about 63 ps

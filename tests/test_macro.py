@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from biolat import macro, measure, stimulus
@@ -115,3 +116,43 @@ def test_narrow_inputs_leave_the_value_only_inside_the_window():
         round(edge(2) + stimulus.HOLD_NS, 3),
     ]
     assert [level for _, level in points[2::2]] == [1, 0, 1, 0]
+
+
+def amplifier_record(decide_at_ns):
+    t = np.linspace(0.0, 4.0, 401)
+    record = {"time": t * 1e-9}
+    for bit in range(macro.SLICES):
+        falling = np.clip((t - 1.0) / (decide_at_ns - 1.0), 0.0, 1.0)
+        record[f"v(xdut.xslice{bit}.out)"] = 1.8 - 1.8 * falling
+        record[f"v(xdut.xslice{bit}.outb)"] = np.full_like(t, 1.8)
+        record[f"v(xdut.xslice{bit}.dl)"] = 1.8 - 0.2 * np.clip(t - 1.0, 0.0, 2.0)
+        record[f"v(xdut.xslice{bit}.dlb)"] = 1.8 - 0.1 * np.clip(t - 1.0, 0.0, 2.0)
+    return t, record
+
+
+def test_data_line_fall_is_taken_at_the_decision():
+    t, record = amplifier_record(decide_at_ns=3.0)
+    # the outputs stand 0.9 V apart half way to 3 ns, at 2 ns
+    assert macro.decision_ns(record, t, 0, 1.0, 1.8) == pytest.approx(2.0, abs=0.01)
+    assert 1e3 * macro.data_line_fall(record, t, 0, 1.0, 1.8) == pytest.approx(200, abs=1)
+
+
+def test_undecided_amplifier_fails():
+    t, record = amplifier_record(decide_at_ns=3.0)
+    record["v(xdut.xslice2.out)"] = np.full_like(t, 1.8)
+    with pytest.raises(measure.MeasureError):
+        macro.data_line_fall(record, t, 2, 1.0, 1.8)
+
+
+def test_both_stored_nodes_high_are_counted():
+    t = np.linspace(0.0, 1.0, 11)
+    record = {"time": t}
+    for bit in range(macro.SLICES):
+        record[f"v(xdut.xslice{bit}.stored)"] = np.where(t < 0.5, 1.8, 0.0)
+        record[f"v(xdut.xslice{bit}.stored_b)"] = np.where(t < 0.5, 0.0, 1.8)
+    assert macro.stored_both_high(record, 1.8) == 0
+    record["v(xdut.xslice1.stored_b)"] = np.where(t < 0.25, 0.0, 1.8)
+    assert macro.stored_both_high(record, 1.8) == 2
+    del record["v(xdut.xslice3.stored)"]
+    with pytest.raises(measure.MeasureError):
+        macro.stored_both_high(record, 1.8)
