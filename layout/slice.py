@@ -599,11 +599,14 @@ def mux_column(canvas, y0, k):
     wen_line, wb = y0 + 2.55, y0 + 1.9
     n_top = y0 + 6.49
     r2 = y0 + 7.0
-    p = Strip(canvas, 0.375, y0 + 0.5, ["SELECT_B", ("C", 0.84, 0.15), "VDD", ("WEN", 0.84, 0.15), "WRITE_B",
-                                        ("C", 0.84, 0.15), "VDD", ("WRITE_B", 1.0, 0.15), "WRITE"], "p")
-    na = Strip(canvas, 0.375, n_top, ["SELECT_B", ("C", 0.42, 0.15), "VSS", ("WEN", 0.84, 0.15), ("STACK", None, False),
-                                      ("C", 0.84, 0.15), "WRITE_B"], "n", up=False)
-    nb = Strip(canvas, 2.375, n_top, ["WRITE", ("WRITE_B", 0.5, 0.15), ("VSS", 0.33)], "n", up=False)
+    p = Strip(canvas, 0.135, y0 + 0.5, ["VDD", ("C", 0.84, 0.15), "SELECT_B", ("WRITE_B", 0.84, 0.15), "VDD",
+                                        ("WEN", 0.84, 0.15), "WRITE_B", ("C", 0.84, 0.15), "VDD",
+                                        ("WRITE_B", 1.0, 0.15), "WRITE"], "p")
+    na = Strip(canvas, 0.135, n_top, ["SELECT_B", ("C", 0.84, 0.15), ("SELECT_STACK", None, False), ("WRITE_B", 0.84, 0.15),
+                                      "VSS", ("WEN", 0.84, 0.15), ("STACK", None, False), ("C", 0.84, 0.15), "WRITE_B"],
+               "n", up=False)
+    # The write inverter's NMOS sits below the NAND stacks, which fill the column's width.
+    nb = Strip(canvas, 2.375, n_top - 1.5, ["WRITE", ("WRITE_B", 0.5, 0.15), ("VSS", 0.33)], "n", up=False)
     shared_gates(canvas, p, na)
     for sd in p.net("VDD"):
         strap(canvas, sd, y0)
@@ -611,40 +614,46 @@ def mux_column(canvas, y0, k):
         strap(canvas, sd, r2)
 
     # C and WEN up to their metal 3 lines
-    for g in p.gate("C"):
+    c_first, c_second = p.gate("C")
+    for g in (c_first, c_second):
         poly_contact(canvas, g["x"], c_line)
-    track(canvas, 0.76, 1.72, c_line)
-    via(canvas, 1.0, c_line, pad1=False)
-    via2(canvas, 1.0, c_line)
-    poly_contact(canvas, 1.24, wen_line)
-    canvas.centred("met1", 1.24, wen_line, 0.32, 0.32)
-    via(canvas, 1.24, wen_line, pad1=False)
-    via2(canvas, 1.24, wen_line)
+    track(canvas, c_first["x"], c_second["x"], c_line)
+    via(canvas, 1.24, c_line, pad1=False)
+    via2(canvas, 1.24, c_line)
+    enable = p.gate("WEN")[0]["x"]
+    poly_contact(canvas, enable, wen_line)
+    # The WEN via stays at 1.0, where the write row's WEN lane arrives in columns 1 and 2.
+    track(canvas, 1.0, enable, wen_line)
+    via(canvas, 1.0, wen_line, pad1=False)
+    via2(canvas, 1.0, wen_line)
 
-    # WRITE_B, NAND output to the inverter gates
-    wp, wn = p.gate("WRITE_B")[0], nb.gates[0]
+    # WRITE_B, write NAND output to the inverter gates and the read NAND
+    wp, wn = p.gates[-1], nb.gates[0]
     poly_to(canvas, wp, wb)
     poly_to(canvas, wn, wb)
     canvas.box("poly", wp["x"] - 0.075, wb - 0.165, wn["x"] + 0.075, wb + 0.165)
-    poly_contact(canvas, 2.48, wb)
+    poly_contact(canvas, 2.6, wb)
+    read_write_b = p.gate("WRITE_B")[0]["x"]
+    poly_contact(canvas, read_write_b, wb)
     for sd in (p.net("WRITE_B")[0], na.net("WRITE_B")[0]):
         stack(canvas, sd["x"], mid(sd))
         lane(canvas, sd["x"], mid(sd), wb)
         via(canvas, sd["x"], wb, pad1=False)
-    track(canvas, 1.48, 2.48, wb)
+    track(canvas, read_write_b, 2.6, wb)
 
     # SELECT_B and WRITE up to the pass gates
     s_p, s_n = p.net("SELECT_B")[0], na.net("SELECT_B")[0]
-    stack(canvas, s_p["x"], mid(s_p))
-    stack(canvas, s_n["x"], mid(s_n))
+    select_x = 0.47
+    offset_stack(canvas, s_p["x"], select_x, mid(s_p))
+    offset_stack(canvas, s_n["x"], select_x, mid(s_n))
     jog = n_top + 0.2
-    lane(canvas, s_p["x"], mid(s_p), jog)
-    hline(canvas, "met2", s_p["x"] - 0.13, 1.63, jog, 0.26)
+    lane(canvas, select_x, mid(s_p), jog)
+    hline(canvas, "met2", select_x - 0.13, 1.63, jog, 0.26)
     w_p, w_n = p.net("WRITE")[0], nb.net("WRITE")[0]
-    stack(canvas, w_p["x"], mid(w_p))
-    stack(canvas, w_n["x"], mid(w_n))
+    offset_stack(canvas, w_p["x"], 2.6, mid(w_p))
+    offset_stack(canvas, w_n["x"], 2.6, mid(w_n))
     write_gate = r2 + 0.55
-    lane(canvas, 2.48, mid(w_p), write_gate, width=0.36)
+    lane(canvas, 2.6, mid(w_p), write_gate)
 
     # write and read pass devices, bitline precharge
     n_pass = r2 + 0.9
@@ -667,8 +676,8 @@ def mux_column(canvas, y0, k):
         canvas.box("poly", gates[0]["x"] - 0.075, y - 0.165, gates[-1]["x"] + 0.075, y + 0.165)
         poly_contact(canvas, 1.5, y)
     canvas.centred("met1", 1.5, write_gate, 0.32, 0.26)
-    track(canvas, 1.5, 2.48, write_gate)
-    via(canvas, 2.48, write_gate, pad1=False)
+    track(canvas, 1.5, 2.6, write_gate)
+    via(canvas, 2.6, write_gate, pad1=False)
     stack(canvas, 1.5, select_gate)
     lane(canvas, 1.5, jog, select_gate)
     stack(canvas, 1.5, pch_gate)
