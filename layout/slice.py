@@ -242,17 +242,17 @@ def latch_side(canvas, y0, top, names):
     """One set-reset stack of the output latch, drawn as the set side."""
     out, stored, stored_b, stack_net = names
     x0 = 3.635
-    n = Strip(canvas, x0, y0 + 0.5, ["VSS", (out, 0.84, 0.15), (stack_net, None, False), (stored_b, 0.84, 0.15), stored], "n")
-    p = Strip(canvas, x0, top, ["VDD", (out, 0.42, 0.15), stored, (stored_b, 0.42, 0.15), "VDD"], "p", up=False)
+    n = Strip(canvas, x0, y0 + 0.5, ["VSS", (out, 0.42, 0.15), (stack_net, None, False), (stored_b, 0.42, 0.15), stored], "n")
+    p = Strip(canvas, x0, top, ["VDD", (out, 2.0, 0.15), stored, (stored_b, 0.42, 0.15), "VDD"], "p", up=False)
     shared_gates(canvas, n, p)
     return n, p
 
 
 def output_latch(canvas, y0):
     """Row 5: set and reset stacks mirrored about the centre line, the Q buffer beside them."""
-    top = y0 + 3.55
+    tracks = {"OTHER": y0 + 1.38, "OWN": y0 + 1.78, "OUTPUT": y0 + 2.18}
+    top = tracks["OUTPUT"] + 2.53
     rail_y = top + 0.5
-    tracks = {"OTHER": y0 + 1.8, "OWN": y0 + 2.2, "OUTPUT": y0 + 2.6}
     canvas.place(0, False)
     set_n, set_p = latch_side(canvas, y0, top, ("OUTB", "STORED", "STORED_B", "SET_STACK"))
     canvas.place(WIDTH, True)
@@ -300,13 +300,13 @@ def output_latch(canvas, y0):
     track(canvas, 4.5, 6.0, low)
     vline(canvas, "met1", 6.0, low, high, TRACK)
     track(canvas, 6.0, buffer_x, high)
-    canvas.box("nwell", WIDTH - 11.0, buffer_p.lo - 0.2, 11.0, rail_y)
+    canvas.box("nwell", WIDTH - 11.0, min(set_p.lo, buffer_p.lo) - 0.2, 11.0, rail_y)
 
     q, qp = buffer_n.net("Q")[0], buffer_p.net("Q")[0]
     stack(canvas, q["x"], mid(q))
     stack(canvas, qp["x"], mid(qp))
     lane(canvas, q["x"], y0 - 0.6, mid(qp))
-    return rail_y, {"Q": (q["x"], y0 - 0.5)}
+    return rail_y, {"Q": (q["x"], y0 - 0.5), "STORED": (5.0, high), "STORED_B": (WIDTH - 5.0, high)}
 
 
 def latch_half(canvas, y0, side):
@@ -790,6 +790,8 @@ def main():
     canvas.label("met2", "DLB", WIDTH - 5.56, r4 + 0.3)
     canvas.label("met1", "OUT", 6.0, r5 + 3.65)
     canvas.label("met1", "OUTB", 6.0, r5 + 4.05)
+    canvas.label("met1", "STORED", *ports["STORED"])
+    canvas.label("met1", "STORED_B", *ports["STORED_B"])
     canvas.write(args.out)
 
 
