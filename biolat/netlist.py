@@ -1,4 +1,5 @@
-"""Type out the regular netlists of BIOLAT: the slice, the 16 x 16 array and the top macro."""
+"""Type out the regular netlists of BIOLAT: the slice, the 16 x 16 array, the top macro and its
+variant with a supply pin for each block group."""
 
 import argparse
 from pathlib import Path
@@ -76,50 +77,62 @@ def array():
     return "".join(lines)
 
 
-def top():
-    ports = f"CLK WE {bus('A', 6)} {bus('D', BITS)} {bus('Q', BITS)} VDD VSS"
-    lines = [HEADER.format(name="biolat")]
-    lines.append(f".subckt biolat {ports}\n")
+SUPPLY_GROUPS = ("latches", "control", "predecoders", "wordlines", "array") + tuple(
+    f"slice{bit}" for bit in range(BITS))
+
+
+def top(name="biolat", split_supplies=False):
+    """The macro, with one VDD, or with a supply pin for each block group in SUPPLY_GROUPS."""
+    def supply(group):
+        return f"VDD_{group.upper()}" if split_supplies else "VDD"
+
+    supplies = " ".join(supply(group) for group in SUPPLY_GROUPS) if split_supplies else "VDD"
+    ports = f"CLK WE {bus('A', 6)} {bus('D', BITS)} {bus('Q', BITS)} {supplies} VSS"
+    lines = [HEADER.format(name=name)]
+    lines.append(f".subckt {name} {ports}\n")
 
     lines.append("\n* input latches\n")
     for pin in [f"A{i}" for i in range(6)] + ["WE"] + [f"D{i}" for i in range(BITS)]:
-        lines.append(f"xlatch_{pin.lower()} {pin} LATCH_EN {pin}_Q {pin}_QB VDD VSS input_latch\n")
+        lines.append(f"xlatch_{pin.lower()} {pin} LATCH_EN {pin}_Q {pin}_QB {supply('latches')} VSS input_latch\n")
 
     lines.append("\n* control\n")
-    lines.append("xcontrol CLK WE_Q WE_QB LATCH_EN PCH_B WLE WEN SAE VDD VSS control\n")
+    lines.append(f"xcontrol CLK WE_Q WE_QB LATCH_EN PCH_B WLE WEN SAE {supply('control')} VSS control\n")
 
     lines.append("\n* predecoders\n")
-    lines.append("xcolumn_decode A0_Q A0_QB A1_Q A1_QB C0 C1 C2 C3 VDD VSS predecoder\n")
-    lines.append("xrow_low_decode A2_Q A2_QB A3_Q A3_QB PA0 PA1 PA2 PA3 VDD VSS predecoder\n")
-    lines.append("xrow_high_decode A4_Q A4_QB A5_Q A5_QB PB0 PB1 PB2 PB3 VDD VSS predecoder\n")
+    vdd = supply("predecoders")
+    lines.append(f"xcolumn_decode A0_Q A0_QB A1_Q A1_QB C0 C1 C2 C3 {vdd} VSS predecoder\n")
+    lines.append(f"xrow_low_decode A2_Q A2_QB A3_Q A3_QB PA0 PA1 PA2 PA3 {vdd} VSS predecoder\n")
+    lines.append(f"xrow_high_decode A4_Q A4_QB A5_Q A5_QB PB0 PB1 PB2 PB3 {vdd} VSS predecoder\n")
 
     lines.append("\n* wordline drivers\n")
     for row in range(ROWS):
-        lines.append(f"xwordline{row} PA{row % 4} PB{row // 4} WLE WL{row} VDD VSS wordline_driver\n")
+        lines.append(f"xwordline{row} PA{row % 4} PB{row // 4} WLE WL{row} {supply('wordlines')} VSS wordline_driver\n")
 
     lines.append("\n* array\n")
-    lines.append(f"xarray {bitline_ports()} {bus('WL', ROWS)} VDD VSS array\n")
+    lines.append(f"xarray {bitline_ports()} {bus('WL', ROWS)} {supply('array')} VSS array\n")
 
     lines.append("\n* slices, one a data bit over columns 4b to 4b+3\n")
     for bit in range(BITS):
         columns = " ".join(f"BL{4 * bit + c} BLB{4 * bit + c}" for c in range(4))
-        lines.append(f"xslice{bit} {columns} C0 C1 C2 C3 D{bit}_Q PCH_B WEN SAE Q{bit} VDD VSS slice\n")
+        lines.append(f"xslice{bit} {columns} C0 C1 C2 C3 D{bit}_Q PCH_B WEN SAE Q{bit} {supply(f'slice{bit}')} VSS slice\n")
 
     for nets, farad, reason in TOP_WIRES:
         lines.append(f"\n* {reason}\n")
         for net in nets:
             lines.append(f"Cw_{net.lower()} {net} VSS {farad}f\n")
-    lines.append(".ends biolat\n")
+    lines.append(f".ends {name}\n")
     return "".join(lines)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write cells/slice.spice, cells/array.spice and cells/biolat.spice.")
+    parser = argparse.ArgumentParser(description="Write cells/slice.spice, cells/array.spice, cells/biolat.spice "
+                                     "and cells/biolat_supplies.spice.")
     parser.add_argument("--out", default="cells", type=Path)
     arguments = parser.parse_args()
     (arguments.out / "slice.spice").write_text(slice_netlist(arguments.out))
     (arguments.out / "array.spice").write_text(array())
     (arguments.out / "biolat.spice").write_text(top())
+    (arguments.out / "biolat_supplies.spice").write_text(top("biolat_supplies", split_supplies=True))
 
 
 if __name__ == "__main__":
