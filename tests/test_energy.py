@@ -228,3 +228,60 @@ def test_sense_nodes_under_either_naming():
     assert energy.sense_nodes(nets) == ["xdut.xslice0.xsense_inner_l", "xdut.xslice1.xsense.tail"]
     with pytest.raises(MeasureError):
         energy.sense_nodes({"xdut.xslice0.dl": None})
+
+
+PLAN = [Operation(True, 0, 0xF), Operation(False, 0), Operation(True, 5, 0x3), Operation(False, 6)]
+EDGES_S = [5e-9, 15e-9, 25e-9, 35e-9, 45e-9]
+WIRE_F = 2e-15
+
+
+def macro_record():
+    """Every line of the budget falls and recharges once a cycle, 1 ns after each edge."""
+    t = np.linspace(0, 50e-9, 5001)
+    phase = (t - 5e-9) % 10e-9
+    swing = np.where((t > 5e-9) & (phase > 1e-9) & (phase < 4e-9), 0.0, VDD)
+    record = {"time": t}
+    for line in energy.lines_of_blocks():
+        for node in line.nets:
+            record[node] = swing
+    return record
+
+
+def macro_nets():
+    nodes = [node for line in energy.lines_of_blocks() for node in line.nets]
+    nodes += ["xdut.xslice0.xsense_inner_l", "xdut.xslice3.xsense_tail"]
+    nodes += [node for address in (0, 5) for column in range(16) for node in stimulus.storage_nodes(address >> 2, column)]
+    return {node: energy.Net(wire_f=WIRE_F) for node in nodes}
+
+
+def test_budget_of_lines_that_swing_once_a_cycle():
+    budgets = energy.budget(macro_record(), macro_nets(), LOADS, PLAN, {0: 0, 5: 0}, VDD, EDGES_S, range(0, 4))
+    found = {item.line.label: item for item in budgets}
+    per_pair_ua = 1e6 * WIRE_F * VDD / 40e-9
+
+    # two reads and two writes, each selecting 8 of the 32 bitlines
+    assert found["bitlines, reads, selected columns"].current_ua == pytest.approx(16 * per_pair_ua, rel=1e-3)
+    assert found["bitlines, reads, half-selected columns"].current_ua == pytest.approx(48 * per_pair_ua, rel=1e-3)
+    assert found["bitlines, writes, selected columns"].current_ua == pytest.approx(16 * per_pair_ua, rel=1e-3)
+    assert found["data lines DL, DLB, writes"].current_ua == pytest.approx(16 * per_pair_ua, rel=1e-3)
+    assert found["PCH_B"].current_ua == pytest.approx(4 * per_pair_ua, rel=1e-3)
+    assert found["wordlines WL"].current_ua == pytest.approx(64 * per_pair_ua, rel=1e-3)
+    assert found["PCH_B"].rise_v == pytest.approx(VDD, rel=1e-3)
+
+    # four bits flip in the first write and two in the second; two inner nodes, two reads
+    assert found["cell nodes that writes flip"].current_ua == pytest.approx(6 * per_pair_ua)
+    assert found["amplifier inner nodes"].current_ua == pytest.approx(4 * per_pair_ua)
+
+
+def test_budget_without_a_line_in_the_record_fails():
+    record = macro_record()
+    del record["xdut.xslice2.wblb"]
+    with pytest.raises(MeasureError):
+        energy.budget(record, macro_nets(), LOADS, PLAN, {0: 0, 5: 0}, VDD, EDGES_S, range(0, 4))
+
+
+def test_budget_without_a_line_in_the_netlist_fails():
+    nets = macro_nets()
+    del nets["xdut.xcontrol.chain5"]
+    with pytest.raises(MeasureError):
+        energy.budget(macro_record(), nets, LOADS, PLAN, {0: 0, 5: 0}, VDD, EDGES_S, range(0, 4))
