@@ -162,31 +162,37 @@ Cw_blb15 blb15 0 5f
 
 .control
 set num_threads=1
-save v(clk) v(wl0) v(sae) v(blb0) v(xslice0.dlb) i(vcell)
+save v(clk) v(pch_b) v(wl0) v(sae) v(bl0) v(blb0) v(xslice0.dl) v(xslice0.dlb) i(vcell)
 run
 let half = 0.5*@vsupply[dc]
-let slew_top = @vsupply[dc] - 0.05
+let slew_low = 0.05
 let line_drop_v = 0.25
-let slew_bottom = @vsupply[dc] - line_drop_v
 
 * edges
 meas tran clock_s when v(clk)=$&half rise=1
+meas tran precharge_s when v(pch_b)=$&half rise=1
 meas tran wordline_s when v(wl0)=$&half rise=1
 meas tran sense_s when v(sae)=$&half rise=1
 
-* bitline slew over the 50 to 250 mV drop, and the cell current over it
-meas tran slew_start_s when v(blb0)=$&slew_top fall=1
-meas tran slew_end_s when v(blb0)=$&slew_bottom fall=1
+* The amplifier's pair forms its channel from the clock edge and draws both lines down
+* together, so the slews are taken on the splits, which only the cell moves.
+
+* bitline split over 50 to 250 mV, and the cell current over it
+let bitline_split = v(bl0) - v(blb0)
+meas tran slew_start_s when bitline_split=$&slew_low rise=1
+meas tran slew_end_s when bitline_split=$&line_drop_v rise=1
 meas tran cell_current_a avg i(vcell) from=$&slew_start_s to=$&slew_end_s
 
-* data line, its 250 mV drop and its floor before SAE
-meas tran line_s when v(xslice0.dlb)=$&slew_bottom fall=1
+* data-line split reaching 250 mV, and the falling line's floor before SAE
+let line_split = v(xslice0.dl) - v(xslice0.dlb)
+meas tran line_s when line_split=$&line_drop_v rise=1
 meas tran line_floor_v min v(xslice0.dlb) from=$&wordline_s to=$&sense_s
 
 let wordline_delay_ns = 1e9*(wordline_s - clock_s)
 let sense_delay_ns = 1e9*(sense_s - clock_s)
 let cell_current_ua = 1e6*cell_current_a
-let bitline_capacitance_ff = 1e15*cell_current_a*(slew_end_s - slew_start_s)/(slew_top - slew_bottom)
+let bitline_capacitance_ff = 1e15*cell_current_a*(slew_end_s - slew_start_s)/(line_drop_v - slew_low)
+let precharge_to_sense_ns = 1e9*(sense_s - precharge_s)
 let line_drop_ns = 1e9*(line_s - wordline_s)
 let switch_drop_v = @vsupply[dc] - line_floor_v
 echo "wordline_delay_ns = $&wordline_delay_ns"
@@ -196,6 +202,7 @@ echo "bitline_capacitance_ff = $&bitline_capacitance_ff"
 echo "line_drop_ns = $&line_drop_ns"
 echo "line_drop_v = $&line_drop_v"
 echo "switch_drop_v = $&switch_drop_v"
+echo "precharge_to_sense_ns = $&precharge_to_sense_ns"
 quit
 .endc
 

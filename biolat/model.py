@@ -217,23 +217,31 @@ def circuit_without_control(path):
     return "\n".join(line for line in text.splitlines() if not line.startswith(".include $ROOT/cells/"))
 
 
-def control_deck(path, script, extra=""):
-    return (circuit_without_control(path) + "\n" + extra + ".control\n"
+def control_deck(path, script, extra="", preamble=""):
+    return (circuit_without_control(path) + "\n" + extra + ".control\n" + preamble
             + script.read_text() + "\n.endc\n\n.end\n")
 
 
 def block_terms(bench):
     path = bench.deck("path", (ROOT / "benches" / "model_path.sp").read_text())
     path = figures_in(path, ("wordline_delay_ns", "sense_delay_ns", "cell_current_ua",
-                             "bitline_capacitance_ff", "line_drop_ns", "line_drop_v", "switch_drop_v"),
+                             "bitline_capacitance_ff", "line_drop_ns", "line_drop_v", "switch_drop_v",
+                             "precharge_to_sense_ns"),
                       "path.log")
     slope = path["cell_current_ua"] / path["bitline_capacitance_ff"]
 
+    # Q rises and falls through different paths of the output latch, so the output
+    # term is the slower of the two.
+    lead = f"let precharge_lead = {1e-9 * path['precharge_to_sense_ns']:.6e}\n"
     resolve = bench.deck("resolve", control_deck(
         ROOT / "benches" / "offset.sp", ROOT / "benches" / "model_resolve.ngs",
-        ".ic v(xslice.stored)=0 v(xslice.stored_b)={vdd}\n\n"))
+        ".ic v(xslice.stored)=0 v(xslice.stored_b)={vdd}\n\n", lead + "let polarity = 1\n"))
     resolve = figures_in(resolve, ("resolve_low_ps", "resolve_high_ps", "split_low_mv", "split_high_mv",
                                    "output_ps", "kickback_share_high"), "resolve.log")
+    falling = bench.deck("resolve_falling", control_deck(
+        ROOT / "benches" / "offset.sp", ROOT / "benches" / "model_resolve.ngs",
+        ".ic v(xslice.stored)={vdd} v(xslice.stored_b)=0\n\n", lead + "let polarity = -1\n"))
+    falling = figures_in(falling, ("output_ps",), "resolve_falling.log")
     kickback = resolve["kickback_share_high"]
     resolve_offset, latch_tau = resolve_terms(
         (resolve["split_low_mv"], resolve["split_high_mv"]),
@@ -261,7 +269,7 @@ def block_terms(bench):
         "droop_sensitivity_mv_per_v": max(abs(s) for s in shifts) / DROOP_V,
         "resolve_offset_ns": resolve_offset,
         "latch_time_constant_ns": latch_tau,
-        "output_delay_ns": 1e-3 * resolve["output_ps"],
+        "output_delay_ns": 1e-3 * max(resolve["output_ps"], falling["output_ps"]),
     }
     sample_sigma = math.sqrt(sum((q - terms["offset_mean_mv"]) ** 2 for q in quiet) / (len(quiet) - 1))
     return terms, {"offset_sigma_sample_mv": sample_sigma, "largest_droop_shift_mv": max(shifts, key=abs)}
