@@ -38,6 +38,7 @@ class Read:
     bitline_split_mv: list = field(default_factory=list)
     kickback_mv: list = field(default_factory=list)
     data_line_fall_mv: list = field(default_factory=list)
+    sense_to_q_ns: list = field(default_factory=list)
 
 
 def judge_reads(record, plan, initial, vdd, bitlines=False, amplifier=False):
@@ -77,6 +78,7 @@ def judge_reads(record, plan, initial, vdd, bitlines=False, amplifier=False):
         if len(sense_edges) != 1:
             raise measure.MeasureError(f"cycle {cycle}: SAE rose {len(sense_edges)} times")
         when = sense_edges[0]
+        read.sense_to_q_ns = [edge + access - when for access in read.access_ns]
         for bit in range(SLICES):
             sign = 1 if (word >> bit) & 1 else -1
             line = column(record, f"v(xdut.xslice{bit}.dl)")

@@ -17,6 +17,7 @@ def figures(folder):
     return {
         "access_ns": overall["max_access_ns"],
         "slowest_read_cycle": slowest.cycle,
+        "sae_to_q_ns": max(q for read in reads for q in read.sense_to_q_ns),
         "access_droop_ns": macro.summary(drooped)["max_access_ns"],
         "split_mv": min(s for read in reads for s in read.bitline_split_mv),
         "dl_split_mv": overall["min_split_mv"],

@@ -24,6 +24,9 @@ def test_reads_of_a_known_record():
     assert figures["max_access_ns"] == pytest.approx(1.5, abs=0.01)
     assert figures["min_split_mv"] == pytest.approx(140, abs=2)
     assert sorted(reads[1].data_line_split_mv) == pytest.approx([210] * 4, abs=2)
+    # Q crosses 0.5 ns and 0.8 ns after SAE
+    assert reads[0].sense_to_q_ns == pytest.approx([0.5] * 4, abs=0.01)
+    assert reads[1].sense_to_q_ns == pytest.approx([0.8] * 4, abs=0.01)
 
 
 def test_kickback_on_the_high_bitline():
