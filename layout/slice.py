@@ -20,8 +20,15 @@ TRACK = 0.26
 M3 = 0.30
 WIDTH = 12.0
 SAE_X = 11.75
-SAE_LANE = 10.3
+SENSE_X = 11.015
+WEN_X = 11.0
 SHIELD = 2.4
+OUTPUT_LANE = 3.79
+DRAIN_LANE = 4.705
+UNDECIDED_LANE = 2.84
+TAP_GAP = 0.5
+LATCH_TRACKS = {"LATCH_TOP": 1.95, "UNDECIDED_LOW": 2.35, "DRAIN": 2.75, "SAE": 3.6, "SENSE_LOW": 4.05,
+                "OUT": 4.45, "OUTB": 4.85, "SENSE_HIGH": 5.25, "GATES": 5.65}
 
 
 def snap(value):
@@ -239,24 +246,24 @@ def shared_gates(canvas, lower, upper):
 
 
 def latch_side(canvas, y0, top, names):
-    """One set-reset stack of the output latch, drawn as the set side."""
-    out, stored, stored_b, stack_net = names
+    """One NOR of the output latch, drawn as the STORED side."""
+    driver, own, other, stack_net = names
     x0 = 3.635
-    n = Strip(canvas, x0, y0 + 0.5, ["VSS", (out, 0.42, 0.15), (stack_net, None, False), (stored_b, 0.42, 0.15), stored], "n")
-    p = Strip(canvas, x0, top, ["VDD", (out, 2.0, 0.15), stored, (stored_b, 0.42, 0.15), "VDD"], "p", up=False)
+    n = Strip(canvas, x0, y0 + 0.5, ["VSS", (driver, 0.42, 0.15), own, (other, 0.42, 0.15), "VSS"], "n")
+    p = Strip(canvas, x0, top, ["VDD", (driver, 0.84, 0.15), (stack_net, None, False), (other, 0.84, 0.15), own], "p", up=False)
     shared_gates(canvas, n, p)
     return n, p
 
 
 def output_latch(canvas, y0):
-    """Row 5: set and reset stacks mirrored about the centre line, the Q buffer beside them."""
+    """Row 5: the two NORs mirrored about the centre line, the Q buffer beside them."""
     tracks = {"OTHER": y0 + 1.38, "OWN": y0 + 1.78, "OUTPUT": y0 + 2.18}
-    top = tracks["OUTPUT"] + 2.53
+    top = tracks["OUTPUT"] + 1.18
     rail_y = top + 0.5
     canvas.place(0, False)
-    set_n, set_p = latch_side(canvas, y0, top, ("OUTB", "STORED", "STORED_B", "SET_STACK"))
+    set_n, set_p = latch_side(canvas, y0, top, ("OUTB", "STORED", "STORED_B", "STORED_STACK"))
     canvas.place(WIDTH, True)
-    reset_n, reset_p = latch_side(canvas, y0, top, ("OUT", "STORED_B", "STORED", "RESET_STACK"))
+    reset_n, reset_p = latch_side(canvas, y0, top, ("OUT", "STORED_B", "STORED", "STORED_STACK_B"))
     canvas.place(0, False)
     buffer_n = Strip(canvas, 9.4, y0 + 0.5, ["VSS", ("STORED_B", 0.5, 0.15), "Q", ("STORED_B", 0.5, 0.15), "VSS"], "n")
     buffer_p = Strip(canvas, 9.4, top, ["VDD", ("STORED_B", 1.0, 0.15), "Q", ("STORED_B", 1.0, 0.15), "VDD"], "p", up=False)
@@ -271,13 +278,13 @@ def output_latch(canvas, y0):
             strap(canvas, sd, y0)
         for sd in p.net("VDD"):
             strap(canvas, sd, rail_y)
-        out, stored_b = n.gates[0], n.gates[1]
-        poly_contact(canvas, out["x"], tracks["OUTPUT"])
-        canvas.centred("via", 3.79, tracks["OUTPUT"], 0.15, 0.15)
-        track(canvas, 3.79, out["x"], tracks["OUTPUT"])
-        lane(canvas, 3.79, tracks["OUTPUT"], rail_y + 0.5)
-        poly_contact(canvas, stored_b["x"], tracks["OTHER"])
-        for sd in (n.sd[-1], p.sd[1]):
+        driver, other = n.gates
+        poly_contact(canvas, driver["x"], tracks["OUTPUT"])
+        canvas.centred("via", OUTPUT_LANE, tracks["OUTPUT"], 0.15, 0.15)
+        track(canvas, OUTPUT_LANE, driver["x"], tracks["OUTPUT"])
+        lane(canvas, OUTPUT_LANE, tracks["OUTPUT"], rail_y + 0.5)
+        poly_contact(canvas, other["x"], tracks["OTHER"])
+        for sd in (n.sd[1], p.sd[-1]):
             stack(canvas, sd["x"], mid(sd))
             lane(canvas, sd["x"], mid(sd), tracks["OWN"])
             canvas.centred("via", sd["x"], tracks["OWN"], 0.15, 0.15)
@@ -309,72 +316,155 @@ def output_latch(canvas, y0):
     return rail_y, {"Q": (q["x"], y0 - 0.5), "STORED": (5.0, high), "STORED_B": (WIDTH - 5.0, high)}
 
 
-def latch_half(canvas, y0, side):
-    inner, drain, gate = ("INNER_L", "OUTB", "OUT") if side == "L" else ("INNER_R", "OUT", "OUTB")
-    tracks = {inner: y0 + 2.85, "SAE": y0 + 3.25, "OUT": y0 + 3.65, "OUTB": y0 + 4.05, "SAE2": y0 + 4.45}
-    p = Strip(canvas, 2.715, y0 + 0.5, [inner, ("SAE", 0.42, 0.15), "VDD", ("SAE", 0.42, 0.15), drain,
-                                          (gate, 2.0, 0.15), ("VDD", 0.48), (gate, 2.0, 0.15), drain], "p")
-    n = Strip(canvas, 3.6, y0 + 4.35, [drain, (gate, 3.0, 0.3), inner, (gate, 3.0, 0.3), drain], "n")
+def tap_strip(canvas, x0, x1, y, kind):
+    """A short substrate or well tap under a met1 strap."""
+    canvas.box("tap", x0, y - 0.205, x1, y + 0.205)
+    canvas.box("li", x0, y - 0.165, x1, y + 0.165)
+    canvas.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 0.33, x1 + 0.125, y + 0.33)
+    count = int((x1 - x0 - 0.24 - LICON) / 0.5) + 1
+    start = (x0 + x1 - (count - 1) * 0.5) / 2
+    for n in range(count):
+        canvas.centred("licon", start + n * 0.5, y, LICON, LICON)
+        canvas.centred("mcon", start + n * 0.5, y, LICON, LICON)
+    hline(canvas, "met1", x0, x1, y, 0.26)
+
+
+def amplifier_latch(canvas, y0):
+    """The drain resets, header, latch and hold stacks over VDD at y0, the UNDECIDED NOR on the centre line."""
+    t = {name: y0 + offset for name, offset in LATCH_TRACKS.items()}
+    n_top = t["GATES"] + 1.275
+    n = Strip(canvas, 3.185, n_top, ["OUT", ("OUTB", 0.5, 0.15), "VSS", ("SENSE_B", 0.42, 0.15), "OUT",
+                                     ("DRAIN_L", 1.0, 0.5), ("HOLD_L", 0.25, False), ("UNDECIDED", 1.0, 0.15), "VSS",
+                                     ("OUT", 0.42, 0.15), "UNDECIDED", ("OUTB", 0.42, 0.15),
+                                     "VSS", ("UNDECIDED", 1.0, 0.15), ("HOLD_R", 0.25, False), ("DRAIN_R", 1.0, 0.5),
+                                     "OUTB", ("SENSE_B", 0.42, 0.15), "VSS", ("OUT", 0.5, 0.15), "OUTB"], "n", up=False)
+    nor = Strip(canvas, 5.375, y0 + 0.5, ["VDD", ("OUT", 0.84, 0.15), ("UNDECIDED_STACK", None, False),
+                                         ("OUTB", 0.84, 0.15), "UNDECIDED"], "p")
+    shared_gates(canvas, nor, n)
+    half_gates, half_sd = n.gates[:4], n.sd[:5]
+
+    # each half, drawn as the left one and mirrored for the right
+    for side, (origin, flip) in enumerate(((0, False), (WIDTH, True))):
+        canvas.place(origin, flip)
+        own, other, drain = (("OUT", "OUTB", "DRAIN_L"), ("OUTB", "OUT", "DRAIN_R"))[side]
+        p = Strip(canvas, 2.835, y0 + 0.5, [drain, ("SAE", 1.0, 0.5), "VDD", ("SENSE_B", 2.0, 0.15), "LATCH_TOP",
+                                            (other, 3.0, 0.3), own], "p")
+        strap(canvas, p.net("VDD")[0], y0)
+        g = p.gate("SAE")[0]
+        poly_to(canvas, g, t["SAE"])
+        poly_contact(canvas, g["x"], t["SAE"])
+        sense = p.gate("SENSE_B")[0]
+        poly_to(canvas, sense, half_gates[1]["plo"] + 0.01)
+        for y in (t["SENSE_LOW"], t["SENSE_HIGH"]):
+            poly_contact(canvas, sense["x"], y)
+        canvas.centred("mcon", p.net("LATCH_TOP")[0]["x"], t["LATCH_TOP"], 0.17, 0.17)
+
+        # The latch PMOS contact sits off its gate's centre, away from the output strap beside it.
+        g = p.gate(other)[0]
+        poly_to(canvas, g, t[other])
+        poly_contact(canvas, g["x"] - 0.075, t[other])
+        sd = p.net(own)[0]
+        strap(canvas, sd, max(t["OUT"], t["OUTB"]) + 0.1)
+        canvas.centred("mcon", sd["x"], t[own], 0.17, 0.17)
+
+        # drain reset to the hold gate and on up to the pair
+        sd = p.net(drain)[0]
+        strap(canvas, sd, t["DRAIN"] + 0.1)
+        canvas.centred("mcon", sd["x"], t["DRAIN"], 0.17, 0.17)
+        track(canvas, sd["x"], DRAIN_LANE, t["DRAIN"])
+        via(canvas, DRAIN_LANE, t["DRAIN"], pad1=False)
+        hold = half_gates[2]
+        poly_to(canvas, hold, t["GATES"])
+        poly_contact(canvas, hold["x"], t["GATES"])
+        via(canvas, DRAIN_LANE, t["GATES"], pad1=False)
+        canvas.centred("met1", DRAIN_LANE, t["GATES"], 0.32, 0.26)
+
+        # cross-coupled NMOS gate and the hold stop
+        g = half_gates[0]
+        poly_to(canvas, g, t[other])
+        poly_contact(canvas, g["x"], t[other])
+        g = half_gates[3]
+        poly_to(canvas, g, t["GATES"])
+        poly_contact(canvas, g["x"] + 0.03, t["GATES"])
+
+        # NMOS outputs down to their own track, and the other output on down to the output latch
+        for sd in (half_sd[0], half_sd[2]):
+            stack(canvas, sd["x"], mid(sd))
+            lane(canvas, sd["x"], t["OUT"], mid(sd))
+            via(canvas, sd["x"], t[own], pad1=False)
+        for sd in (half_sd[1], half_sd[4]):
+            strap(canvas, sd, n_top + TAP_GAP)
+        via(canvas, OUTPUT_LANE, t[other], pad1=False)
+        lane(canvas, OUTPUT_LANE, y0, max(t["OUT"], t["OUTB"]))
+    canvas.place(0, False)
+
+    # NOR output, its two sides joined through the centre lane
+    strap(canvas, nor.net("VDD")[0], y0)
+    sd = nor.net("UNDECIDED")[0]
+    strap(canvas, sd, t["UNDECIDED_LOW"] + 0.1)
+    canvas.centred("mcon", sd["x"], t["UNDECIDED_LOW"], 0.17, 0.17)
+    poly_contact(canvas, nor.gate("OUT")[0]["x"], t["OUT"])
+    poly_contact(canvas, nor.gate("OUTB")[0]["x"], t["OUTB"])
+    sd = n.net("UNDECIDED")[0]
+    strap(canvas, sd, t["GATES"] - 0.1)
+    canvas.centred("mcon", sd["x"], t["GATES"], 0.17, 0.17)
+    for y in (t["GATES"], t["UNDECIDED_LOW"]):
+        via(canvas, 6.0, y, pad1=False)
+    lane(canvas, 6.0, t["UNDECIDED_LOW"], t["GATES"])
+    for x in (UNDECIDED_LANE, WIDTH - UNDECIDED_LANE):
+        via(canvas, x, t["UNDECIDED_LOW"], pad1=False)
+
+    # tracks across the latch
+    # OUT and OUTB lie between two SENSE_B tracks, so each has its partner on one side and SENSE_B on the other.
+    outer = half_sd[0]["x"]
+    track(canvas, outer, WIDTH - half_gates[0]["x"], t["OUT"])
+    track(canvas, half_gates[0]["x"], WIDTH - outer, t["OUTB"])
+    track(canvas, WIDTH - SAE_X, SAE_X, t["SAE"])
+    for y in (t["SENSE_LOW"], t["SENSE_HIGH"]):
+        track(canvas, WIDTH - SENSE_X, SENSE_X, y)
+    x = p.net("LATCH_TOP")[0]["x"]
+    track(canvas, x, WIDTH - x, t["LATCH_TOP"])
+    track(canvas, UNDECIDED_LANE, WIDTH - UNDECIDED_LANE, t["UNDECIDED_LOW"])
+    x = half_gates[3]["x"]
+    track(canvas, x, WIDTH - x, t["GATES"])
+    canvas.box("nwell", WIDTH - 11.7, y0, 11.7, y0 + 3.7)
+    return n_top, t
+
+
+def sense_inverter(canvas, y0, t):
+    """SENSE_B = !SAE beside the right shield, its PMOS in the latch's well."""
+    p = Strip(canvas, 10.4, y0 + 0.5, ["VDD", ("SAE", 0.84, 0.15), "SENSE_B"], "p")
+    n = Strip(canvas, 10.4, t["SENSE_HIGH"] + 0.45, ["VSS", ("SAE", 0.42, 0.15), "SENSE_B"], "n")
     shared_gates(canvas, p, n)
-    for sd in p.net("VDD"):
-        strap(canvas, sd, y0)
-    for g in p.gate("SAE"):
-        poly_to(canvas, g, tracks["SAE"])
-        poly_contact(canvas, g["x"], tracks["SAE"])
-    for g in p.gate(gate):
-        poly_contact(canvas, g["x"], tracks[gate])
-    for g in n.gates:
-        poly_to(canvas, g, tracks[gate])
-
-    # drains, P to N, through the drain track
-    for low, high in zip(p.net(drain), n.net(drain)):
-        py, ny = mid(low), mid(high)
-        stack(canvas, low["x"], py)
-        stack(canvas, high["x"], ny)
-        middle = (low["x"] + high["x"]) / 2
-        half = abs(low["x"] - high["x"]) / 2 + 0.14
-        canvas.box("met2", middle - half, y0 + 0.3, middle + half, ny + 0.14)
-        via(canvas, middle, tracks[drain], pad1=False)
-
-    # inner node, reset drain to the latch source and on up to the pair
-    reset = p.net(inner)[0]
-    source = n.net(inner)[0]
-    ry, sy = mid(reset), mid(source)
-    stack(canvas, reset["x"], ry)
-    stack(canvas, source["x"], sy)
-    lane(canvas, reset["x"], ry, tracks[inner])
-    lane(canvas, source["x"], tracks[inner], sy)
-    via(canvas, reset["x"], tracks[inner], pad1=False)
-    via(canvas, source["x"], tracks[inner], pad1=False)
-    track(canvas, reset["x"], source["x"], tracks[inner])
-    return tracks, source["x"], sy
+    strap(canvas, p.net("VDD")[0], y0)
+    g = p.gates[0]
+    poly_contact(canvas, g["x"] - 0.11, t["SAE"])
+    strap(canvas, p.net("SENSE_B")[0], t["SENSE_LOW"] + 0.1)
+    canvas.centred("mcon", SENSE_X, t["SENSE_LOW"], 0.17, 0.17)
+    strap(canvas, n.net("SENSE_B")[0], t["SENSE_HIGH"] - 0.1)
+    canvas.centred("mcon", SENSE_X, t["SENSE_HIGH"], 0.17, 0.17)
+    return n.net("VSS")[0]
 
 
 def sense_amp(canvas, y0):
-    """Row 4: latch and resets over VDD at y0, the input pair, the tail and VSS at the returned y."""
+    """Row 4: the latch over VDD at y0, the input pair, the tail and VSS at the returned y."""
     canvas.place(0, False)
-    tracks, inner_x, inner_y = latch_half(canvas, y0, "L")
-    canvas.place(WIDTH, True)
-    latch_half(canvas, y0, "R")
-    canvas.place(0, False)
-    for x in (inner_x, WIDTH - inner_x):
-        lane(canvas, x, inner_y, y0 + 14.82)
-    # SAE runs on both sides of the OUT and OUTB pair, as far left as right, so that each sees it alike
-    track(canvas, WIDTH - SAE_LANE, SAE_LANE, tracks["SAE"])
-    track(canvas, WIDTH - SAE_LANE, SAE_LANE, tracks["SAE2"])
-    via(canvas, SAE_LANE, tracks["SAE2"], pad1=False, pad2=True)
-    track(canvas, 4.06, WIDTH - 3.75, tracks["OUT"])
-    track(canvas, 3.75, WIDTH - 4.06, tracks["OUTB"])
+    n_top, t = amplifier_latch(canvas, y0)
+    vss = sense_inverter(canvas, y0, t)
+    tap_y = n_top + TAP_GAP
+    strap(canvas, vss, tap_y)
+    tap_strip(canvas, 2.75, 10.75, tap_y, "p")
+    q0 = tap_y + 0.6
 
     # input pair, A B over B A, dummy poly beyond each end
     rows = {
-        "top": Strip(canvas, 5.0, y0 + 12.82, ["INNER_L", ("DL", 4.0, 0.5), ("TAIL", 0.38), ("DLB", 4.0, 0.5), "INNER_R"], "n"),
-        "bottom": Strip(canvas, 5.0, y0 + 8.35, ["INNER_R", ("DLB", 4.0, 0.5), ("TAIL", 0.38), ("DL", 4.0, 0.5), "INNER_L"], "n"),
+        "top": Strip(canvas, 5.0, q0 + 5.17, ["DRAIN_L", ("DL", 4.0, 0.5), ("TAIL", 0.38), ("DLB", 4.0, 0.5), "DRAIN_R"], "n"),
+        "bottom": Strip(canvas, 5.0, q0 + 0.7, ["DRAIN_R", ("DLB", 4.0, 0.5), ("TAIL", 0.38), ("DL", 4.0, 0.5), "DRAIN_L"], "n"),
     }
     for strip in rows.values():
         for left in (4.42, 7.08):
             canvas.box("poly", left, strip.lo - 0.13, left + 0.5, strip.hi + 0.13)
-    top_pad, upper, lower = y0 + 17.1, y0 + 8.05, y0 + 7.65
+    top_pad, upper, lower = q0 + 9.45, q0 + 0.4, q0
     for g in rows["top"].gates:
         poly_to(canvas, g, top_pad)
         poly_contact(canvas, g["x"], top_pad)
@@ -395,95 +485,84 @@ def sense_amp(canvas, y0):
     track(canvas, dl, dlb, lower)
     mcon(canvas, dl, lower, pad=False)
 
-    # inner nodes and tail
-    top_row, bottom_row = y0 + 14.82, (y0 + 10.15, y0 + 10.55)
-    for name, lane_x in (("INNER_L", inner_x), ("INNER_R", WIDTH - inner_x)):
+    # drains and tail
+    top_row, bottom_row = q0 + 7.17, (q0 + 2.5, q0 + 2.9)
+    for x in (DRAIN_LANE, WIDTH - DRAIN_LANE):
+        lane(canvas, x, t["DRAIN"], top_row)
+    for name, lane_x in (("DRAIN_L", DRAIN_LANE), ("DRAIN_R", WIDTH - DRAIN_LANE)):
         sd = rows["top"].net(name)[0]
         mcon(canvas, sd["x"], top_row, pad=False)
         via(canvas, lane_x, top_row, pad1=False)
         track(canvas, lane_x, sd["x"], top_row)
-    for (name, lane_x), y in zip((("INNER_L", inner_x), ("INNER_R", WIDTH - inner_x)), bottom_row):
+    for (name, lane_x), y in zip((("DRAIN_L", DRAIN_LANE), ("DRAIN_R", WIDTH - DRAIN_LANE)), bottom_row):
         sd = rows["bottom"].net(name)[0]
         mcon(canvas, sd["x"], y, pad=False)
         via(canvas, lane_x, y, pad1=False)
         track(canvas, lane_x, sd["x"], y)
     stack(canvas, 6.0, top_row)
-    for y in (y0 + 9.15, y0 + 11.55):
+    for y in (q0 + 1.5, q0 + 3.9):
         stack(canvas, 6.0, y)
 
-    # grounded met1 guards beside the bridges and the bottom-row inner tracks
+    # grounded met1 guards beside the bridges and the bottom-row drain tracks
     # Each of these tracks then has its partner on one side and a guard on the other. The
-    # middle guard serves both pairs, and the top one mirrors it about the inner tracks.
+    # middle guard serves both pairs, and the top one mirrors it about the drain tracks.
     for y in (lower - 0.4, upper + 0.4, sum(bottom_row) - upper - 0.4):
         track(canvas, SHIELD, WIDTH - SHIELD, y)
         for x in (SHIELD, WIDTH - SHIELD):
             via(canvas, x, y, pad1=False, pad2=True)
 
-    # tail switch and the two inverters behind SAE
-    n_top = y0 + 19.6
+    # tail stack, TAIL to VSS on PCH_B & READ & UNDECIDED
+    # The PCH_B gate lies under both data lines, and the TAIL, READ and UNDECIDED tracks cross both.
+    s = {"TAIL": top_pad + 0.5, "READ": top_pad + 0.9, "UNDECIDED": top_pad + 1.3, "PCH_B": top_pad + 1.75}
+    n_top = top_pad + 2.75
     rail_y = n_top + 0.475
-    tail = Strip(canvas, 5.375, n_top, ["VSS", ("TAIL_ON", 1.5, 0.15), "TAIL", ("TAIL_ON", 1.5, 0.15), "VSS"], "n", up=False)
-    tail_on_y = y0 + 17.65
+    tail = Strip(canvas, 4.23, n_top, ["TAIL", ("UNDECIDED", 1.0, 0.15), ("TAIL_STOP", None, False), ("READ", 1.0, 0.15),
+                                       ("TAIL_READ", None, False), ("PCH_B", 0.42, 1.0), "VSS"], "n", up=False)
+    strap(canvas, tail.net("VSS")[0], rail_y)
     for g in tail.gates:
-        poly_to(canvas, g, tail_on_y)
-    canvas.box("poly", tail.gates[0]["x"] - 0.075, tail_on_y - 0.165, tail.gates[1]["x"] + 0.075, tail_on_y + 0.165)
-    poly_contact(canvas, 6.0, tail_on_y)
-    for sd in tail.net("VSS"):
-        strap(canvas, sd, rail_y)
-    tail_mid = mid(tail.net("TAIL")[0])
-    stack(canvas, 6.0, tail_mid)
-    lane(canvas, 6.0, y0 + 9.15, tail_mid)
+        poly_to(canvas, g, s[g["net"]])
+        poly_contact(canvas, g["x"], s[g["net"]])
+    canvas.centred("met1", 6.0, s["PCH_B"], 0.32, 0.32)
+    via(canvas, 6.0, s["PCH_B"], pad1=False, pad2=True)
+    sd = tail.net("TAIL")[0]
+    stack(canvas, sd["x"], mid(sd))
+    lane(canvas, sd["x"], s["TAIL"], mid(sd))
+    for x in (sd["x"], 6.0):
+        via(canvas, x, s["TAIL"], pad1=False)
+    track(canvas, sd["x"], WIDTH - sd["x"], s["TAIL"])
+    lane(canvas, 6.0, q0 + 1.5, s["TAIL"])
     lane(canvas, dl, lower, rail_y + 0.6)
     lane(canvas, dlb, lower, rail_y + 0.6)
+    for x in (UNDECIDED_LANE, WIDTH - UNDECIDED_LANE):
+        lane(canvas, x, t["UNDECIDED_LOW"], s["UNDECIDED"])
+        via(canvas, x, s["UNDECIDED"], pad1=False)
+    track(canvas, UNDECIDED_LANE, WIDTH - UNDECIDED_LANE, s["UNDECIDED"])
 
-    # The P half of the SAE inverters sits under their N half by the VSS rail, so SENSE_B and
-    # TAIL_ON stay short and only SAE runs the height of the amplifier.
-    n_inv = Strip(canvas, 10.15, n_top, ["SENSE_B", ("SAE", 0.42, 0.15), "VSS", ("SENSE_B", 0.84, 0.15), "TAIL_ON"], "n", up=False)
-    p_inv = Strip(canvas, 10.15, y0 + 17.25, ["SENSE_B", ("SAE", 0.84, 0.15), "VDD", ("SENSE_B", 1.68, 0.15), "TAIL_ON"], "p", up=False)
-    shared_gates(canvas, p_inv, n_inv)
-    strap(canvas, n_inv.net("VSS")[0], rail_y)
-    sae_n, sense_n = y0 + 18.05, y0 + 18.45
-    poly_contact(canvas, n_inv.gate("SAE")[0]["x"], sae_n)
-    poly_contact(canvas, n_inv.gate("SENSE_B")[0]["x"], sense_n)
-    for net in ("SENSE_B", "TAIL_ON"):
-        low, high = p_inv.net(net)[0], n_inv.net(net)[0]
-        ly, hy = mid(low), mid(high)
-        stack(canvas, low["x"], ly)
-        stack(canvas, high["x"], hy)
-        lane(canvas, low["x"], ly, hy)
-    sense_x, tail_on_x, sae_x = p_inv.net("SENSE_B")[0]["x"], p_inv.net("TAIL_ON")[0]["x"], SAE_X
-    via(canvas, sense_x, sense_n, pad1=False)
-    track(canvas, sense_x, n_inv.gate("SENSE_B")[0]["x"], sense_n)
-    via(canvas, sae_x, sae_n, pad1=False, pad2=True)
-    track(canvas, n_inv.gate("SAE")[0]["x"], sae_x, sae_n)
-
-    # SAE lane beside the shield
-    # It climbs clear of the VDD spine and steps out to the write row lane under the inverters.
-    jog_y = p_inv.lo - 1.3
-    via(canvas, SAE_LANE, tracks["SAE"], pad1=False, pad2=True)
-    lane(canvas, SAE_LANE, tracks["SAE"], jog_y, width=0.14)
-    hline(canvas, "met2", SAE_LANE - 0.07, sae_x + 0.07, jog_y, 0.14)
-    lane(canvas, sae_x, jog_y, rail_y + 0.3, width=0.14)
-
-    # inverter well tap to the VDD spine
-    tap_y = p_inv.lo - 0.515
-    canvas.box("tap", 10.15, tap_y - 0.205, 11.4, tap_y + 0.205)
-    canvas.box("li", 10.15, tap_y - 0.165, 11.4, tap_y + 0.165)
-    canvas.box("nsdm", 10.025, tap_y - 0.33, 11.525, tap_y + 0.33)
-    for x in (10.375, 10.775, 11.175):
-        canvas.centred("licon", x, tap_y, LICON, LICON)
-        canvas.centred("mcon", x, tap_y, LICON, LICON)
-    strap(canvas, p_inv.net("VDD")[0], tap_y)
-    hline(canvas, "met1", 10.2, WIDTH + 0.41, tap_y, 0.32)
+    # READ = !WEN beside the right shield, its PMOS under the NMOS on a well tap of its own
+    wen_y = s["PCH_B"] + 0.1
+    n_read = Strip(canvas, 10.615, n_top, ["VSS", ("WEN", 0.42, 0.15), "READ"], "n", up=False)
+    p_read = Strip(canvas, 10.615, wen_y - 0.35, ["VDD", ("WEN", 0.84, 0.15), "READ"], "p", up=False)
+    shared_gates(canvas, p_read, n_read)
+    strap(canvas, n_read.net("VSS")[0], rail_y)
+    # The WEN contact sits off its gate's centre, away from the READ strap beside it.
+    poly_contact(canvas, WEN_X - 0.12, wen_y)
+    canvas.box("met1", WEN_X - 0.28, wen_y - 0.16, WEN_X + 0.16, wen_y + 0.16)
+    via(canvas, WEN_X, wen_y, pad1=False, pad2=True)
+    read = p_read.net("READ")[0]
+    strap(canvas, n_read.net("READ")[0], mid(read))
+    canvas.centred("mcon", read["x"], s["READ"], 0.17, 0.17)
+    track(canvas, WIDTH - read["x"], read["x"], s["READ"])
+    tap_y = p_read.lo - 0.515
+    tap_strip(canvas, 10.615, 11.385, tap_y, "n")
+    strap(canvas, p_read.net("VDD")[0], tap_y)
+    hline(canvas, "met1", 10.615, WIDTH + 0.41, tap_y, 0.32)
     via(canvas, WIDTH + 0.25, tap_y, pad1=False, pad2=True)
-    canvas.box("nwell", 9.97, tap_y - 0.42, 11.58, p_inv.hi + 0.18)
+    canvas.box("nwell", 10.4, tap_y - 0.42, 11.6, p_read.hi + 0.18)
 
-    # TAIL_ON reaches as far left as right of the centre line, so DL and DLB cross it alike.
-    via(canvas, tail_on_x, tail_on_y, pad1=False)
-    track(canvas, WIDTH - tail_on_x, tail_on_x, tail_on_y)
-
-    canvas.box("nwell", WIDTH - 11.7, y0, 11.7, y0 + 2.75)
-    return rail_y
+    # SAE lane from the write row to the latch and the SENSE_B inverter
+    via(canvas, SAE_X, t["SAE"], pad1=False, pad2=True)
+    lane(canvas, SAE_X, t["SAE"], rail_y + 0.3, width=0.14)
+    return rail_y, {"PCH_B": s["PCH_B"], "WEN": wen_y, "OUT": t["OUT"], "OUTB": t["OUTB"], "DRAIN": t["DRAIN"]}
 
 
 def offset_stack(canvas, x_mcon, x_via, y):
@@ -734,7 +813,7 @@ def main():
 
     r6 = 0.0
     r5, ports = output_latch(canvas, r6)
-    r4 = sense_amp(canvas, r5)
+    r4, row4 = sense_amp(canvas, r5)
     r3, row3 = write_row(canvas, r4)
     row2 = mux_rows(canvas, r3)
     r2, r1 = row2["r2"], row2["r1"]
@@ -743,7 +822,8 @@ def main():
 
     # drops from the mux row to the write row
     tracks = row2["tracks"]
-    lane(canvas, 6.0, row3["PCH_B"], row2["pch"], width=0.14)
+    lane(canvas, 6.0, row4["PCH_B"], row2["pch"], width=0.14)
+    lane(canvas, WEN_X, row4["WEN"], row2["wen"], width=0.14)
     lane(canvas, 3.0, row3["MUX"], tracks["MUX_L"])
     lane(canvas, 9.0, row3["MUX"], tracks["MUX_R"])
     edge_lane(canvas, 0.12, row3["WBL"], tracks["WBL"])
@@ -788,8 +868,10 @@ def main():
     canvas.label("met1", "VSS", 0.0, r6)
     canvas.label("met2", "DL", 5.56, r4 + 0.3)
     canvas.label("met2", "DLB", WIDTH - 5.56, r4 + 0.3)
-    canvas.label("met1", "OUT", 6.0, r5 + 3.65)
-    canvas.label("met1", "OUTB", 6.0, r5 + 4.05)
+    canvas.label("met1", "OUT", 6.0, row4["OUT"])
+    canvas.label("met1", "OUTB", 6.0, row4["OUTB"])
+    canvas.label("met2", "DRAIN_L", DRAIN_LANE, row4["DRAIN"] + 0.4)
+    canvas.label("met2", "DRAIN_R", WIDTH - DRAIN_LANE, row4["DRAIN"] + 0.4)
     canvas.label("met1", "STORED", *ports["STORED"])
     canvas.label("met1", "STORED_B", *ports["STORED_B"])
     canvas.write(args.out)
