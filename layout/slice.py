@@ -373,9 +373,8 @@ def amplifier_latch(canvas, y0):
         canvas.centred("mcon", sd["x"], t["DRAIN"], 0.17, 0.17)
         track(canvas, sd["x"], DRAIN_LANE, t["DRAIN"])
         via(canvas, DRAIN_LANE, t["DRAIN"], pad1=False)
-        hold = half_gates[2]
-        poly_to(canvas, hold, t["GATES"])
-        poly_contact(canvas, hold["x"], t["GATES"])
+        poly_to(canvas, half_gates[2], t["GATES"])
+        poly_contact(canvas, DRAIN_LANE, t["GATES"])
         via(canvas, DRAIN_LANE, t["GATES"], pad1=False)
         canvas.centred("met1", DRAIN_LANE, t["GATES"], 0.32, 0.26)
 
