@@ -19,7 +19,7 @@ XPREAD READ WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * instead of sharing it with the stack below.
 XSTOP TAIL UNDECIDED TAIL_STOP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTAILREAD TAIL_STOP READ TAIL_READ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAIL TAIL_READ PCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the tail to tens of uA so the pair stays near weak inversion and its source barely moves
+XTAIL TAIL_READ PCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the tail to tens of uA so the pair stays near weak inversion and its source barely moves
 
 * drain reset while SAE is low
 XRDL DRAIN_L SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries the tail current before SAE, long so that its mismatch adds little offset
@@ -35,14 +35,14 @@ XROR OUTB SENSE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * latch on its own header
 XHEAD LATCH_TOP SENSE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPL OUT OUTB LATCH_TOP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; both outputs start rising through these, long so that their mismatch adds little offset
-XPR OUTB OUT LATCH_TOP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPL OUT OUTB LATCH_TOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short, since at 0.3 um the PMOS threshold at ss and -40 C left a balanced latch undecided for nanoseconds
+XPR OUTB OUT LATCH_TOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNL OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNR OUTB OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * drains hold the outputs low until one falls away
-XHOLDL OUT DRAIN_L HOLD_L VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 um2, the release carries the first stage's gain into the latch
-XHOLDR OUTB DRAIN_R HOLD_R VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHOLDL OUT DRAIN_L HOLD_L VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 0.75 um2, the release carries the first stage's gain into the latch
+XHOLDR OUTB DRAIN_R HOLD_R VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XHOLDSTOPL HOLD_L UNDECIDED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; opens after a decision, so the half-fallen drains draw no current through the winner
 XHOLDSTOPR HOLD_R UNDECIDED VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
