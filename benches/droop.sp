@@ -1,6 +1,7 @@
 BIOLAT sense amplifier offset shift under a 100 mV supply droop, floating data lines
 
 .include $ROOT/cells/slice.spice
+.include $ROOT/cells/control.spice
 
 * supply with a droop source in series, quiet until the control script sets it
 Vsupply vdd_nominal 0 {vdd}
@@ -8,26 +9,38 @@ Vdroop vdd_ext vdd_nominal PULSE(0 0 1n 1n 1n 1n 10n)
 Rsupply vdd_ext vdd 0.5
 
 * controls
-* The slice's own precharge releases the lines at 0.3 ns and SAE rises at 1.55 ns.
-Vpch pch_src 0 PWL(0 0 0.2n 0 0.3n {vdd})
-Rpch pch_src pch_b 300
-Vsae sae_src 0 PWL(0 0 1.5n 0 1.6n {vdd})
-Rsae sae_src sae 300
-Vc0 c0_src 0 {vdd}
-Rc0 c0_src c0 300
+* The control runs on the drooped supply and makes SAE from CLK through its delay chain,
+* so the droop moves SAE's edge and level as in the macro. CLK rises at 0.93 ns, which
+* puts SAE after the split pulses at every corner (1.51 ns at ff, 1.63 ns at tt). It stays
+* high, since the decision 6 ns after SAE outlasts the 5 ns high phase.
+Vclock clk_src 0 PWL(0 0 0.88n 0 0.98n {vdd})
+Rclock clk_src clk 300
+
+* The precharge is released at 0.3 ns by an inverter on the drooped supply rather than
+* by the control. The control releases it only 0.45 ns before SAE at ff, while the split
+* pulses of this bench and of the model bench take 0.9 ns.
+Vpch pch_src 0 PWL(0 {vdd} 0.2n {vdd} 0.3n 0)
+
+* column 0 selected from the drooped supply, as the column predecoder holds it
+Rc0 vdd c0 300
 Vc1 c1_src 0 0
 Rc1 c1_src c1 300
 Vc2 c2_src 0 0
 Rc2 c2_src c2 300
 Vc3 c3_src 0 0
 Rc3 c3_src c3 300
-Vwen wen_src 0 0
-Rwen wen_src wen 300
 Vd d_src 0 0
 Rd d_src d 300
 
 XSLICE bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 c0 c1 c2 c3 d pch_b wen sae q vdd 0 slice
 Cq q 0 20f
+
+* Every device of the bench follows the slice in the netlist, so the slice keeps the
+* mismatch draws that it had under ideal controls.
+XCONTROL clk 0 vdd latch_en control_pch_b wle wen sae vdd 0 control
+XPPRECHARGE pch_b pch_src vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the control's PCH_B pull-up
+XNPRECHARGE pch_b pch_src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Csae sae 0 40f ; three more slices at 10 fF and about 50 um of wire
 
 * bitline loads, 16 cells and their wire lumped
 Cbl0 bl0 0 20f
@@ -45,7 +58,8 @@ Cblb3 blb3 0 20f
 Isplit_bl bl0 0 PULSE(0 0 0.5n 0.1n 0.1n 0.7n 1)
 Isplit_blb blb0 0 PULSE(0 0 0.5n 0.1n 0.1n 0.7n 1)
 
-.tran 5p 7.6n 0 20p
+* SAE rises as late as 2.0 ns at ss under droop, and the decision comes 6 ns after it.
+.tran 5p 8.2n 0 20p
 
 .control
 set num_threads=1
