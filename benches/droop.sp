@@ -58,6 +58,9 @@ Cblb3 blb3 0 20f
 Isplit_bl bl0 0 PULSE(0 0 0.5n 0.1n 0.1n 0.7n 1)
 Isplit_blb blb0 0 PULSE(0 0 0.5n 0.1n 0.1n 0.7n 1)
 
+* KLU left every shift of the mismatch row unchanged and took a fifth off the run time.
+.option klu
+
 * SAE rises as late as 2.0 ns at ss under droop, and the decision comes 6 ns after it.
 .tran 5p 8.2n 0 20p
 
