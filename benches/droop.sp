@@ -35,6 +35,10 @@ Rd d_src d 300
 XSLICE bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 c0 c1 c2 c3 d pch_b wen sae q vdd 0 slice
 Cq q 0 20f
 
+* The output latch starts holding 0, as the macro holds its last read. From an operating
+* point it can sit balanced and settle during the search, which moves OUT and OUTB.
+.ic v(xslice.stored)=0 v(xslice.stored_b)={vdd}
+
 * Every device of the bench follows the slice in the netlist, so the slice keeps the
 * mismatch draws that it had under ideal controls.
 XCONTROL clk 0 vdd latch_en control_pch_b wle wen sae vdd 0 control

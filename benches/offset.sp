@@ -27,6 +27,10 @@ Rd d_src d 300
 XSLICE bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 c0 c1 c2 c3 d pch_b wen sae q vdd 0 slice
 Cq q 0 20f
 
+* The output latch starts holding 0, as the macro holds its last read. From an operating
+* point it can sit balanced and settle during the search, which moves OUT and OUTB.
+.ic v(xslice.stored)=0 v(xslice.stored_b)={vdd}
+
 * bitline loads, 16 cells and their wire lumped
 Cbl0 bl0 0 20f
 Cblb0 blb0 0 20f

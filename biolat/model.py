@@ -211,15 +211,20 @@ class Bench:
         return output
 
 
-def circuit_without_control(path):
-    """A deck's title and circuit with its .include of cells and its .control block left out."""
+def circuit_without_control(path, initial=True):
+    """A deck's title and circuit with its .include of cells and its .control block left out,
+    and its initial conditions too unless initial is set."""
     text = path.read_text().split("\n.control", 1)[0]
-    return "\n".join(line for line in text.splitlines() if not line.startswith(".include $ROOT/cells/"))
+    return "\n".join(line for line in text.splitlines()
+                     if not line.startswith(".include $ROOT/cells/")
+                     and (initial or not line.startswith(".ic ")))
 
 
 def control_deck(path, script, extra="", preamble=""):
-    return (circuit_without_control(path) + "\n" + extra + ".control\n" + preamble
-            + script.read_text() + "\n.endc\n\n.end\n")
+    """A deck's circuit with a control script, where initial conditions in extra replace
+    the deck's own."""
+    return (circuit_without_control(path, initial=".ic " not in extra) + "\n" + extra + ".control\n"
+            + preamble + script.read_text() + "\n.endc\n\n.end\n")
 
 
 def block_terms(bench):
