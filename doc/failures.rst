@@ -88,6 +88,66 @@ Systematic offset of the drawn slice
    reach equally far either side. The offset without mismatch is now 0.002
    to 0.238 mV over the five corners.
 
+Collapse of the floating data lines at the decision
+   The StrongARM amplifier's tail switch pulled its common source from about
+   VDD - Vt to ground at SAE. The input pair's gates are 27.5 of each data
+   line's 34.5 fF, so the lines gave the pair its channel charge and followed
+   the source down to about its threshold. On a study deck of the schematic
+   slice at tt (a fixed 20 mV split on floating lines, outside the project)
+   the lines fell 1.04 V from SAE to the decision, and SAE to Q took 825 ps.
+   A tail limited to tens of uA (1/1, 0.42/1 and 0.42/2 um) only slowed the
+   fall, to 885, 796 and 728 mV at a decision 1.2 to 3.3 ns after SAE,
+   because the floating gates follow the source whatever the current. A
+   diode-connected NMOS in the tail stopped the source near 0.7 V and the
+   lines near 1.5 V, but left the pair at its threshold, and the latch had
+   not decided 3.5 ns after SAE. A double tail, with the pair's source held
+   low before SAE and cascodes opened at SAE, kept the lines within 4 mV,
+   but the cascodes set the current, the pair worked in triode behind them,
+   and the latch decided the same way for splits of plus and minus 300 mV.
+   The amplifier now keeps two stages with the pair unchanged: its tail runs
+   from PCH_B's rise in reads, so the channel forms while the lines still hang
+   on their bitlines, and the drains are released at SAE into hold NMOS that
+   keep the latch's outputs low until one drain falls away. The latch has its
+   own header, and a NOR of its outputs stops the tail and the holds once one
+   output rises. On the design bench ``sense_decision`` (schematic slice, a
+   20 mV split, PCH_B 0.6 ns ahead of SAE) the lines now fall 24 to 72 mV to
+   the decision over the five corners, and the macro's figures are in the
+   README.
+
+Balanced latch undecided at ss
+   With latch PMOS of 3/0.3 um the new latch sat balanced with both outputs
+   near 0.65 V for nanoseconds at ss, 1.62 V and -40 C, where the 0.3 um
+   PMOS threshold and the NMOS threshold together nearly equal VDD, so
+   neither device carries current at the balance point. The drawn slice's
+   droop row gave no value at ss, since a bisection step 0.15 mV from the
+   trip point was undecided 6 ns after SAE. Latch PMOS of 2/0.15 um resolve
+   that step 0.65 ns after SAE on the schematic.
+
+Offset of the two-stage amplifier
+   The first sizes gave 11.7 mV sigma over 8 samples on the schematic at tt,
+   because minimum hold NMOS took the decision before the first stage had
+   gained. Gate-voltage steps of 10 mV on one device at a time showed the
+   latch PMOS referring about 0.47 of their threshold mismatch to the input,
+   the hold NMOS 0.12 and the drain reset PMOS under 0.01. Larger hold NMOS,
+   a long drain reset PMOS and a tail of 0.42/0.7 um give 4.38 mV over 40
+   samples on the schematic, against 3.99 mV for the StrongARM on the same
+   seeds. A stronger latch PMOS (3/0.15, 6/0.15) decided earlier and gave
+   5.43 and 6.0 mV, a weaker tail (0.42/2) 10.1 mV, and a two-inverter delay
+   on the latch's header 4.29 mV at 23 ps more SAE to Q, within the draw's
+   spread, so it was left out.
+
+Output latch trip point
+   The NAND output latch tripped near the NMOS threshold, 0.28 ns from OUT at
+   half VDD to STORED_B at half VDD at tt. Widening its set and reset PMOS to
+   2 um against minimum stacks raised the trip to the winning output's dip
+   and cut SAE to Q from 825 to 586 ps on the study deck, and it was drawn.
+   With the two-stage amplifier the outputs rest low and only the winner
+   rises, so the NAND latch would have set both ways in every cycle. It became
+   a NOR latch, which sets on the rising output and holds in writes, where
+   both outputs stay low. Q falls through one stage more than it rises, 513
+   against 413 ps from SAE at tt on ``sense_decision``, and the model takes
+   the slower of the two.
+
 Supply current
 --------------
 
