@@ -24,11 +24,11 @@ SENSE_X = 11.015
 WEN_X = 11.0
 SHIELD = 2.4
 OUTPUT_LANE = 3.79
-DRAIN_LANE = 4.705
+DRAIN_LANE = 4.625
 UNDECIDED_LANE = 2.84
 TAP_GAP = 0.5
-LATCH_TRACKS = {"LATCH_TOP": 1.95, "UNDECIDED_LOW": 2.35, "DRAIN": 2.75, "SAE": 3.6, "SENSE_LOW": 4.05,
-                "OUT": 4.45, "OUTB": 4.85, "SENSE_HIGH": 5.25, "GATES": 5.65}
+LATCH_TRACKS = {"LATCH_TOP": 1.95, "UNDECIDED_LOW": 2.35, "DRAIN": 2.75, "SAE": 3.2, "SENSE_LOW": 3.65,
+                "OUT": 4.05, "OUTB": 4.45, "SENSE_HIGH": 4.85, "GATES": 5.25}
 
 
 def snap(value):
@@ -332,11 +332,11 @@ def tap_strip(canvas, x0, x1, y, kind):
 def amplifier_latch(canvas, y0):
     """The drain resets, header, latch and hold stacks over VDD at y0, the UNDECIDED NOR on the centre line."""
     t = {name: y0 + offset for name, offset in LATCH_TRACKS.items()}
-    n_top = t["GATES"] + 1.275
-    n = Strip(canvas, 3.185, n_top, ["OUT", ("OUTB", 0.5, 0.15), "VSS", ("SENSE_B", 0.42, 0.15), "OUT",
-                                     ("DRAIN_L", 1.0, 0.5), ("HOLD_L", 0.25, False), ("UNDECIDED", 1.0, 0.15), "VSS",
+    n_top = t["GATES"] + 1.775
+    n = Strip(canvas, 3.105, n_top, ["OUT", ("OUTB", 0.5, 0.15), "VSS", ("SENSE_B", 0.42, 0.15), "OUT",
+                                     ("DRAIN_L", 1.5, 0.5), ("HOLD_L", 0.33, False), ("UNDECIDED", 1.0, 0.15), "VSS",
                                      ("OUT", 0.42, 0.15), "UNDECIDED", ("OUTB", 0.42, 0.15),
-                                     "VSS", ("UNDECIDED", 1.0, 0.15), ("HOLD_R", 0.25, False), ("DRAIN_R", 1.0, 0.5),
+                                     "VSS", ("UNDECIDED", 1.0, 0.15), ("HOLD_R", 0.33, False), ("DRAIN_R", 1.5, 0.5),
                                      "OUTB", ("SENSE_B", 0.42, 0.15), "VSS", ("OUT", 0.5, 0.15), "OUTB"], "n", up=False)
     nor = Strip(canvas, 5.375, y0 + 0.5, ["VDD", ("OUT", 0.84, 0.15), ("UNDECIDED_STACK", None, False),
                                          ("OUTB", 0.84, 0.15), "UNDECIDED"], "p")
@@ -347,8 +347,9 @@ def amplifier_latch(canvas, y0):
     for side, (origin, flip) in enumerate(((0, False), (WIDTH, True))):
         canvas.place(origin, flip)
         own, other, drain = (("OUT", "OUTB", "DRAIN_L"), ("OUTB", "OUT", "DRAIN_R"))[side]
-        p = Strip(canvas, 2.835, y0 + 0.5, [drain, ("SAE", 1.0, 0.5), "VDD", ("SENSE_B", 2.0, 0.15), "LATCH_TOP",
-                                            (other, 3.0, 0.3), own], "p")
+        # LATCH_TOP is widened to 0.48 um, so the latch PMOS contact clears both the SENSE_B poly and the output strap.
+        p = Strip(canvas, 2.755, y0 + 0.5, [drain, ("SAE", 1.0, 0.5), "VDD", ("SENSE_B", 2.0, 0.15), ("LATCH_TOP", 0.48),
+                                            (other, 2.0, 0.15), own], "p")
         strap(canvas, p.net("VDD")[0], y0)
         g = p.gate("SAE")[0]
         poly_to(canvas, g, t["SAE"])
@@ -362,7 +363,7 @@ def amplifier_latch(canvas, y0):
         # The latch PMOS contact sits off its gate's centre, away from the output strap beside it.
         g = p.gate(other)[0]
         poly_to(canvas, g, t[other])
-        poly_contact(canvas, g["x"] - 0.075, t[other])
+        poly_contact(canvas, g["x"] - 0.15, t[other])
         sd = p.net(own)[0]
         strap(canvas, sd, max(t["OUT"], t["OUTB"]) + 0.1)
         canvas.centred("mcon", sd["x"], t[own], 0.17, 0.17)
@@ -511,12 +512,12 @@ def sense_amp(canvas, y0):
             via(canvas, x, y, pad1=False, pad2=True)
 
     # tail stack, TAIL to VSS on PCH_B & READ & UNDECIDED
-    # The PCH_B gate lies under both data lines, and the TAIL, READ and UNDECIDED tracks cross both.
+    # The PCH_B gate is centred between the data lines, and the TAIL, READ and UNDECIDED tracks cross both.
     s = {"TAIL": top_pad + 0.5, "READ": top_pad + 0.9, "UNDECIDED": top_pad + 1.3, "PCH_B": top_pad + 1.75}
     n_top = top_pad + 2.75
     rail_y = n_top + 0.475
-    tail = Strip(canvas, 4.23, n_top, ["TAIL", ("UNDECIDED", 1.0, 0.15), ("TAIL_STOP", None, False), ("READ", 1.0, 0.15),
-                                       ("TAIL_READ", None, False), ("PCH_B", 0.42, 1.0), "VSS"], "n", up=False)
+    tail = Strip(canvas, 4.38, n_top, ["TAIL", ("UNDECIDED", 1.0, 0.15), ("TAIL_STOP", None, False), ("READ", 1.0, 0.15),
+                                       ("TAIL_READ", None, False), ("PCH_B", 0.42, 0.7), "VSS"], "n", up=False)
     strap(canvas, tail.net("VSS")[0], rail_y)
     for g in tail.gates:
         poly_to(canvas, g, s[g["net"]])
@@ -832,7 +833,7 @@ def main():
     # grounded shields either side of the data lines, the amplifier and the output latch
     # Where no track crosses a shield it carries met1 and li as well, since fringe from the
     # outer wiring reaches the inner nodes and the data lines past met2 alone.
-    tabs = ((r5 + 0.55, r5 + 2.95), (r4 + 0.5, row3["WBL"] - 0.4), (row3["D"] + 0.4, r3 - 0.5))
+    tabs = ((r5 + 0.55, r5 + 2.9), (r4 + 0.5, row3["WBL"] - 0.4), (row3["D"] + 0.4, r3 - 0.5))
     for x in (SHIELD, WIDTH - SHIELD):
         edge_lane(canvas, x, r6, r3)
         for y in (r6, r4):
