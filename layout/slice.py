@@ -27,8 +27,10 @@ OUTPUT_LANE = 3.79
 DRAIN_LANE = 4.625
 UNDECIDED_LANE = 2.84
 TAP_GAP = 0.5
-LATCH_TRACKS = {"LATCH_TOP": 1.95, "UNDECIDED_LOW": 2.35, "DRAIN": 2.75, "SAE": 3.2, "SENSE_LOW": 3.65,
-                "OUT": 4.05, "OUTB": 4.45, "SENSE_HIGH": 4.85, "GATES": 5.25}
+SHIELD_TRACK = 0.14
+LATCH_TRACKS = {"LATCH_TOP": 1.95, "UNDECIDED_LOW": 2.35, "DRAIN": 2.75, "DRAIN_SHIELD": 3.09, "SAE": 3.43,
+                "SENSE_LOW": 3.88, "OUT_SHIELD": 4.22, "OUT": 4.56, "OUTB": 4.96, "OUTB_SHIELD": 5.3,
+                "SENSE_HIGH": 5.64, "GATES": 6.04}
 
 
 def snap(value):
@@ -396,6 +398,18 @@ def amplifier_latch(canvas, y0):
             strap(canvas, sd, n_top + TAP_GAP)
         via(canvas, OUTPUT_LANE, t[other], pad1=False)
         lane(canvas, OUTPUT_LANE, y0, max(t["OUT"], t["OUTB"]))
+
+    # grounded shields of each half, SAE off its drain track and SENSE_B off its output track
+    # The drain shield is grounded through the shield tab beside it. The output shield runs the
+    # full width, with a via pad to each shield lane where the output tracks stop short.
+    for origin, flip, output in ((0, False, "OUT"), (WIDTH, True, "OUTB")):
+        canvas.place(origin, flip)
+        hline(canvas, "met1", SHIELD - 0.16, DRAIN_LANE + 0.3, t["DRAIN_SHIELD"], SHIELD_TRACK)
+        y = t[output + "_SHIELD"]
+        hline(canvas, "met1", SHIELD - 0.16, WIDTH - SHIELD + 0.16, y, SHIELD_TRACK)
+        pad = 0.09 if y < t[output] else -0.09
+        for x in (SHIELD, WIDTH - SHIELD):
+            via(canvas, x, y + pad, pad2=True)
     canvas.place(0, False)
 
     # NOR output, its two sides joined through the centre lane
@@ -415,7 +429,7 @@ def amplifier_latch(canvas, y0):
         via(canvas, x, t["UNDECIDED_LOW"], pad1=False)
 
     # tracks across the latch
-    # OUT and OUTB lie between two SENSE_B tracks, so each has its partner on one side and SENSE_B on the other.
+    # OUT and OUTB lie between their shields, so each has its partner on one side and ground on the other.
     outer = half_sd[0]["x"]
     track(canvas, outer, WIDTH - half_gates[0]["x"], t["OUT"])
     track(canvas, half_gates[0]["x"], WIDTH - outer, t["OUTB"])
@@ -833,7 +847,8 @@ def main():
     # grounded shields either side of the data lines, the amplifier and the output latch
     # Where no track crosses a shield it carries met1 and li as well, since fringe from the
     # outer wiring reaches the inner nodes and the data lines past met2 alone.
-    tabs = ((r5 + 0.55, r5 + 2.9), (r4 + 0.5, row3["WBL"] - 0.4), (row3["D"] + 0.4, r3 - 0.5))
+    drain_shield_top = r5 + LATCH_TRACKS["DRAIN_SHIELD"] + SHIELD_TRACK / 2
+    tabs = ((r5 + 0.55, drain_shield_top), (r4 + 0.5, row3["WBL"] - 0.4), (row3["D"] + 0.4, r3 - 0.5))
     for x in (SHIELD, WIDTH - SHIELD):
         edge_lane(canvas, x, r6, r3)
         for y in (r6, r4):
