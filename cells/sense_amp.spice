@@ -18,8 +18,8 @@ XPREAD READ WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * The stop sits next to the pair, so a decision leaves the common source where it was
 * instead of sharing it with the stack below.
 XSTOP TAIL UNDECIDED TAIL_STOP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAILREAD TAIL_STOP READ TAIL_READ VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAIL TAIL_READ PCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the tail to tens of uA so the pair stays near weak inversion and its source barely moves
+XTAILREAD TAIL_STOP READ TAIL_READ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the tail to tens of uA so the pair stays near weak inversion and its source barely moves, on READ since PCH_B switches every cycle
+XTAIL TAIL_READ PCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * drain reset while SAE is low
 XRDL DRAIN_L SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries the tail current before SAE, long so that its mismatch adds little offset

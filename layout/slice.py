@@ -530,8 +530,8 @@ def sense_amp(canvas, y0):
     s = {"TAIL": top_pad + 0.5, "READ": top_pad + 0.9, "UNDECIDED": top_pad + 1.3, "PCH_B": top_pad + 1.75}
     n_top = top_pad + 2.75
     rail_y = n_top + 0.475
-    tail = Strip(canvas, 4.38, n_top, ["TAIL", ("UNDECIDED", 1.0, 0.15), ("TAIL_STOP", None, False), ("READ", 1.0, 0.15),
-                                       ("TAIL_READ", None, False), ("PCH_B", 0.42, 0.7), "VSS"], "n", up=False)
+    tail = Strip(canvas, 4.105, n_top, ["TAIL", ("UNDECIDED", 1.0, 0.15), ("TAIL_STOP", None, False), ("READ", 0.42, 0.7),
+                                       ("TAIL_READ", None, False), ("PCH_B", 0.42, 0.15), "VSS"], "n", up=False)
     strap(canvas, tail.net("VSS")[0], rail_y)
     for g in tail.gates:
         poly_to(canvas, g, s[g["net"]])
