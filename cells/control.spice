@@ -53,8 +53,11 @@ XNWRITE WEN WEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XPWRITE WEN WEN_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sense delay chain
-XNCHAIN1 CHAIN1 CLOCK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel tracks the cell current, about 87 uA at full drive (gmid_nfet_01v8.csv)
-XPCHAIN1 CHAIN1 CLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; short, about 120 uA at full drive (gmid_pfet_01v8.csv) against 87 uA for the NMOS, so the NMOS sets the delay
+* CHAIN1 = !(CLOCK & WEB), so the chain ripples only in reads
+XNCHAIN1 CHAIN1 CLOCK CHAIN_READ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel tracks the cell current, about 87 uA at full drive (gmid_nfet_01v8.csv)
+XNCHAINREAD CHAIN_READ WEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; short and wide, so the long device above still sets the delay
+XPCHAIN1 CHAIN1 CLOCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; short, about 120 uA at full drive (gmid_pfet_01v8.csv) against 87 uA for the NMOS
+XPCHAINREAD CHAIN1 WEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up, WEB is steady
 XNCHAIN2 CHAIN2 CHAIN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPCHAIN2 CHAIN2 CHAIN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNCHAIN3 CHAIN3 CHAIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -11,18 +11,22 @@ alone.
 A read works like this. The rising clock edge closes the input latches and
 ends precharge, the selected wordline rises, and the selected cell of every
 column pulls one bitline down. Each slice's read switch and isolation pass the
-selected column's bitlines onto its data lines. When the delay chain raises
-SAE, the isolation opens, the data lines float with the split they have, and
-two inverters later the tail of the sense amplifier turns on. The amplifier is
-decoupled: the data lines reach only the gates of an NMOS input pair, which
-steers a cross-coupled latch. The kickback of the pair's common source stays
-on the floating data lines and never reaches the bitlines, and supply bounce
-reaches the latch only through device mismatch. A NAND latch holds the
-decision and a buffer drives Q.
+selected column's bitlines onto its data lines. The sense amplifier has two
+stages and is decoupled: the data lines reach only the gates of an NMOS input
+pair. The pair's tail runs in reads from the end of precharge, so the pair's
+channel forms while the data lines still hang on their bitlines. When the
+delay chain raises SAE, the isolation opens, the data lines float with the
+split they have, and the pair's drains are released. The drain that falls
+first lets go of the hold NMOS on one output of a latch with its own header,
+that output rises, and a NOR of the two outputs then stops the tail, so the
+data lines stay within a few tens of millivolts of their level at SAE. Supply
+bounce reaches the decision only through device mismatch. A NOR latch sets on
+the rising output and a buffer drives Q.
 
 A write drives the selected column's bitline low through an NMOS write switch
-while the wordline is on. SAE stays low in a write, so Q keeps the last value
-read. In the low half of the clock every bitline and data line is precharged,
+while the wordline is on. The column's read switch opens as its write switch
+closes, so the data lines keep most of their precharge. SAE stays low in a
+write, the amplifier's outputs stay low, and Q keeps the last value read. In the low half of the clock every bitline and data line is precharged,
 the amplifier is reset and the input latches are open.
 
 Pins

@@ -206,6 +206,33 @@ Undecided steps at ss on the drawn slice
    undecided 3.5 ns after SAE, and about one bisection in seven voided its
    run. The decision now waits 6 ns.
 
+Droop bench with undrooped controls
+   The droop bench drove SAE, PCH_B and the column select from ideal sources
+   on the undrooped supply, so its shift left out the droop's effect on SAE.
+   SAE and WEN now come from the macro's own control on the drooped supply,
+   clocked at 0.93 ns, and the precharge release and column 0 from drivers on
+   that supply. The droop now delays SAE by 30 ps at ff up to 101 ps at ss.
+   The control's own PCH_B is not used, since it releases the precharge only
+   0.45 ns before SAE at ff, while the split pulses of this bench and of the
+   model bench take 0.9 ns. The control's devices follow the slice in the
+   deck, so every slice device keeps its mismatch draw.
+
+Outlying droop shift of tt sample 8
+   On the circuit of 794605a, tt sample 8 of ``droop_shift_mismatch`` shifted
+   4.31 mV against at most 0.58 mV for every other sample. Two copies of the
+   kit's device subcircuits, one multiplying each device's AGAUSS draw by 1
+   and one by 0, silenced one device group at a time while every later draw
+   stayed in place, and the copy that kept every draw reproduced the sample
+   exactly. Only silencing the output latch brought the shift into line
+   (0.43 mV). The operating point had left the output latch balanced
+   (STORED 0.844 V, STORED_B 0.757 V). In the quiet run it settled 0.53 ns
+   before SAE, but the droop whose fall ends at SAE held it balanced until
+   SAE, and it then settled the other way while the amplifier decided, which
+   moved OUT - OUTB by about 5 mV at SAE. The macro always holds its last
+   read, so this was the bench's fault. The offset and droop benches now
+   start with STORED low by ``.ic``, and with that state set sample 8 shifted
+   0.29 to 0.50 mV.
+
 Droop settings lost between steps
    ngspice's ``reset`` reloads the deck and drops earlier ``alter`` commands,
    so the offset and droop benches lost their bisection setting. Each step then
