@@ -176,6 +176,10 @@ meas tran clock_s when v(clk)=$&half rise=1
 meas tran precharge_s when v(pch_b)=$&half rise=1
 meas tran wordline_s when v(wl0)=$&half rise=1
 meas tran sense_s when v(sae)=$&half rise=1
+let sense_low = 0.1*@vsupply[dc]
+let sense_high = 0.9*@vsupply[dc]
+meas tran sense_low_s when v(sae)=$&sense_low rise=1
+meas tran sense_high_s when v(sae)=$&sense_high rise=1
 
 * The amplifier's pair forms its channel from the clock edge and draws both lines down
 * together, so the slews are taken on the splits, which only the cell moves.
@@ -196,6 +200,7 @@ let sense_delay_ns = 1e9*(sense_s - clock_s)
 let cell_current_ua = 1e6*cell_current_a
 let bitline_capacitance_ff = 1e15*cell_current_a*(slew_end_s - slew_start_s)/(slew_high - slew_low)
 let precharge_to_sense_ns = 1e9*(sense_s - precharge_s)
+let sense_rise_ns = 1e9*(sense_high_s - sense_low_s)
 let line_drop_ns = 1e9*(line_s - wordline_s)
 let switch_drop_v = @vsupply[dc] - line_floor_v
 echo "wordline_delay_ns = $&wordline_delay_ns"
@@ -206,6 +211,7 @@ echo "line_drop_ns = $&line_drop_ns"
 echo "line_drop_v = $&line_drop_v"
 echo "switch_drop_v = $&switch_drop_v"
 echo "precharge_to_sense_ns = $&precharge_to_sense_ns"
+echo "sense_rise_ns = $&sense_rise_ns"
 quit
 .endc
 

@@ -35,7 +35,7 @@ TERMS = (
     "supply_v", "wordline_delay_ns", "cell_current_ua", "bitline_capacitance_ff",
     "mux_time_constant_ns", "switch_drop_v", "sense_delay_ns", "kickback_share",
     "offset_mean_mv", "offset_sigma_mv", "droop_sensitivity_mv_per_v",
-    "resolve_offset_ns", "latch_time_constant_ns", "output_delay_ns",
+    "resolve_offset_ns", "latch_time_constant_ns", "output_delay_ns", "droop_delay_ns_per_v",
 )
 
 # The kit's models need ngspice's HSPICE compatibility, and the decks source their
@@ -231,22 +231,24 @@ def block_terms(bench):
     path = bench.deck("path", (ROOT / "benches" / "model_path.sp").read_text())
     path = figures_in(path, ("wordline_delay_ns", "sense_delay_ns", "cell_current_ua",
                              "bitline_capacitance_ff", "line_drop_ns", "line_drop_v", "switch_drop_v",
-                             "precharge_to_sense_ns"),
+                             "precharge_to_sense_ns", "sense_rise_ns"),
                       "path.log")
     slope = path["cell_current_ua"] / path["bitline_capacitance_ff"]
 
     # Q rises and falls through different paths of the output latch, so the output
     # term is the slower of the two.
-    lead = f"let precharge_lead = {1e-9 * path['precharge_to_sense_ns']:.6e}\n"
+    lead = (f"let precharge_lead = {1e-9 * path['precharge_to_sense_ns']:.6e}\n"
+            f"let sense_rise = {1e-9 * path['sense_rise_ns']:.6e}\n"
+            f"let droop_depth = {DROOP_V}\n")
     resolve = bench.deck("resolve", control_deck(
         ROOT / "benches" / "offset.sp", ROOT / "benches" / "model_resolve.ngs",
         ".ic v(xslice.stored)=0 v(xslice.stored_b)={vdd}\n\n", lead + "let polarity = 1\n"))
     resolve = figures_in(resolve, ("resolve_low_ps", "resolve_high_ps", "split_low_mv", "split_high_mv",
-                                   "output_ps", "kickback_share_high"), "resolve.log")
+                                   "output_ps", "kickback_share_high", "droop_delay_ps"), "resolve.log")
     falling = bench.deck("resolve_falling", control_deck(
         ROOT / "benches" / "offset.sp", ROOT / "benches" / "model_resolve.ngs",
         ".ic v(xslice.stored)={vdd} v(xslice.stored_b)=0\n\n", lead + "let polarity = -1\n"))
-    falling = figures_in(falling, ("output_ps",), "resolve_falling.log")
+    falling = figures_in(falling, ("output_ps", "droop_delay_ps"), "resolve_falling.log")
     kickback = resolve["kickback_share_high"]
     resolve_offset, latch_tau = resolve_terms(
         (resolve["split_low_mv"], resolve["split_high_mv"]),
@@ -275,6 +277,7 @@ def block_terms(bench):
         "resolve_offset_ns": resolve_offset,
         "latch_time_constant_ns": latch_tau,
         "output_delay_ns": 1e-3 * max(resolve["output_ps"], falling["output_ps"]),
+        "droop_delay_ns_per_v": 1e-3 * max(resolve["droop_delay_ps"], falling["droop_delay_ps"], 0.0) / DROOP_V,
     }
     sample_sigma = math.sqrt(sum((q - terms["offset_mean_mv"]) ** 2 for q in quiet) / (len(quiet) - 1))
     return terms, {"offset_sigma_sample_mv": sample_sigma, "largest_droop_shift_mv": max(shifts, key=abs)}
@@ -287,7 +290,8 @@ def write_terms(path, terms):
     path.write_text("".join(f"{name} {terms[name]!r}\n" for name in TERMS))
 
 
-def icarus(folder, bench_name, arguments):
+def icarus(folder, bench_name, arguments, log=None):
+    log = log or bench_name
     program = folder / f"{bench_name}.vvp"
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-o", str(program),
@@ -296,18 +300,20 @@ def icarus(folder, bench_name, arguments):
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise MeasureError(f"iverilog on {bench_name}: {compiled.stderr.strip()}")
     ran = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True)
-    (folder / f"{bench_name}.log").write_text(ran.stdout + ran.stderr)
+    (folder / f"{log}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
-        raise MeasureError(f"the model failed in {bench_name}, see {bench_name}.log")
+        raise MeasureError(f"the model failed in {bench_name}, see {log}.log")
     return ran.stdout
 
 
-def model_access(folder, parameter_file, supply_v):
-    output = icarus(folder, "read_bench", [f"+parameters={parameter_file}", f"+supply={supply_v}"])
+def model_access(folder, parameter_file, supply_v, droop_v=0.0):
+    name = "read_bench_drooped" if droop_v else "read_bench"
+    output = icarus(folder, "read_bench", [f"+parameters={parameter_file}", f"+supply={supply_v}",
+                                           f"+droop={droop_v}"], log=name)
     access = [float(value) for value in re.findall(r"^read_\d+_access_ns = (\S+)$", output, re.MULTILINE)]
     if len(access) != 2:
         raise MeasureError(f"the model printed {len(access)} access times for its 2 reads")
-    split = figures_in(output, ("split_at_sense_mv",), "read_bench.log")["split_at_sense_mv"]
+    split = figures_in(output, ("split_at_sense_mv",), f"{name}.log")["split_at_sense_mv"]
     return max(access), split
 
 
@@ -402,14 +408,19 @@ def figures():
     macro_ns = transistors["max_access_ns"]
     slowest = slowest_read(bench)
     slowest_ns = slowest["max_access_ns"]
+    if stimulus.read_plan()[slowest["cycle"]].droop:
+        model_slowest_ns, _ = model_access(bench.folder, parameter_file, bench.supply_v, DROOP_V)
+    else:
+        model_slowest_ns = model_ns
     quiet_pct = 100 * (model_ns - macro_ns) / macro_ns
-    slowest_pct = 100 * (model_ns - slowest_ns) / slowest_ns
+    slowest_pct = 100 * (model_slowest_ns - slowest_ns) / slowest_ns
 
     result = {
         "access_error_pct": max(quiet_pct, slowest_pct, key=abs),
         "access_error_quiet_pct": quiet_pct,
         "access_error_slowest_pct": slowest_pct,
         "model_access_ns": model_ns,
+        "model_slowest_access_ns": model_slowest_ns,
         "macro_access_ns": macro_ns,
         "macro_slowest_access_ns": slowest_ns,
         "macro_slowest_read_cycle": slowest["cycle"],

@@ -1,7 +1,8 @@
 // Real-valued model of the BIOLAT macro, one term a parameter of one corner.
 // A read lets the cell's current slew the bitline from the wordline's rise, the
 // data line follows behind the read switch, and at SAE the amplifier decides
-// against its offset plus the droop shift, resolves and drives Q. The
+// against its offset plus the droop shift, resolves (later by the droop's delay when the
+// supply stands below its nominal value) and drives Q. The
 // parameters are read at time zero from the file named by +parameters=FILE.
 
 `timescale 1ns / 1ps
@@ -18,7 +19,7 @@ module biolat_model (
 
   localparam int WORDS = 64;
   localparam int BITS = 4;
-  localparam int TERMS = 14;
+  localparam int TERMS = 15;
 
   // terms
   real supply_v;
@@ -35,6 +36,7 @@ module biolat_model (
   real resolve_offset_ns;
   real latch_time_constant_ns;
   real output_delay_ns;
+  real droop_delay_ns_per_v;
 
   reg [BITS-1:0] memory[WORDS];
 
@@ -55,6 +57,7 @@ module biolat_model (
     else if (name == "resolve_offset_ns") begin resolve_offset_ns = value; return 11; end
     else if (name == "latch_time_constant_ns") begin latch_time_constant_ns = value; return 12; end
     else if (name == "output_delay_ns") begin output_delay_ns = value; return 13; end
+    else if (name == "droop_delay_ns_per_v") begin droop_delay_ns_per_v = value; return 14; end
     return -1;
   endfunction
 
@@ -163,7 +166,8 @@ module biolat_model (
       droop_v = supply_v - (VDD - VSS);
       for (int bit_index = 0; bit_index < BITS; bit_index++) begin
         input_v = latch_input_v(stored[bit_index], split_at_sense_v(), 1e-3 * offset_mean_mv, droop_v);
-        access_ns = sense_delay_ns + resolve_ns(input_v) + output_delay_ns;
+        access_ns = sense_delay_ns + resolve_ns(input_v) + output_delay_ns
+                    + droop_delay_ns_per_v * ((droop_v > 0) ? droop_v : 0);
         Q[bit_index] <= #(access_ns - sense_delay_ns) (input_v > 0);
       end
     end

@@ -16,6 +16,8 @@ module read_bench;
   reg [3:0] data;
   wire [3:0] q;
   real supply_v;
+  real droop_v;
+  real pin_v;
   real edge_ns;
   real access_ns[CYCLES];
   reg [3:0] expected[CYCLES];
@@ -23,7 +25,7 @@ module read_bench;
   int cycle;
 
   biolat_model dut (.CLK(clock), .WE(write_enable), .A(address), .D(data), .Q(q),
-                    .VDD(supply_v), .VSS(0.0));
+                    .VDD(pin_v), .VSS(0.0));
 
   // plan, as the macro's model read stimulus
   task automatic operation(int index, bit write, int word_address, reg [3:0] word);
@@ -38,6 +40,9 @@ module read_bench;
 
   initial begin
     if (!$value$plusargs("supply=%f", supply_v)) $fatal(1, "no +supply=VOLTS given");
+    // A drooped read sees the supply pin lowered by the droop's depth for the whole read.
+    if (!$value$plusargs("droop=%f", droop_v)) droop_v = 0;
+    pin_v = supply_v - droop_v;
     data = 0;
     #0.001;
     // checkerboard state of the words used

@@ -108,12 +108,13 @@ def test_parameter_file_needs_every_term(tmp_path):
 
 # the model in Icarus
 
-def run_read_bench(tmp_path, parameter_file):
+def run_read_bench(tmp_path, parameter_file, droop_v=None):
     program = tmp_path / "read_bench.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program),
                     str(model.MODEL / "biolat_model.sv"), str(model.MODEL / "read_bench.sv")],
                    check=True, capture_output=True)
-    return subprocess.run(["vvp", "-n", str(program), f"+parameters={parameter_file}", "+supply=1.8"],
+    droop = [] if droop_v is None else [f"+droop={droop_v}"]
+    return subprocess.run(["vvp", "-n", str(program), f"+parameters={parameter_file}", "+supply=1.8"] + droop,
                           capture_output=True, text=True)
 
 
@@ -131,6 +132,15 @@ def test_model_read_matches_its_equations(tmp_path, name, split_mv, access_ns):
     assert found["split_at_sense_mv"] == pytest.approx(split_mv, abs=0.01)
     assert found["read_2_access_ns"] == pytest.approx(access_ns, abs=0.002)
     assert found["read_4_access_ns"] == pytest.approx(access_ns, abs=0.002)
+
+
+def test_drooped_read_is_later_by_the_droop_delay(tmp_path):
+    quiet = model.figures_in(run_read_bench(tmp_path, CASES / "terms.txt").stdout,
+                             ("read_2_access_ns",), "quiet")["read_2_access_ns"]
+    drooped = model.figures_in(run_read_bench(tmp_path, CASES / "terms.txt", 0.1).stdout,
+                               ("read_2_access_ns",), "drooped")["read_2_access_ns"]
+    # 2 ns/V over a 0.1 V droop
+    assert drooped - quiet == pytest.approx(0.2, abs=0.002)
 
 
 @pytest.mark.parametrize("name", ["terms_garbled.txt", "terms_short.txt", "terms_repeated.txt", "no_such_file.txt"])
