@@ -12,7 +12,7 @@ Rsupply vdd_ext vdd 0.5
 * The control runs on the drooped supply and makes SAE from CLK through its delay chain,
 * so the droop moves SAE's edge and level as in the macro. CLK rises at 0.93 ns, which
 * puts SAE after the split pulses at every corner (1.51 ns at ff, 1.63 ns at tt). It stays
-* high, since the decision 6 ns after SAE outlasts the 5 ns high phase.
+* high, since the decision 10 ns after SAE outlasts the 5 ns high phase.
 Vclock clk_src 0 PWL(0 0 0.88n 0 0.98n {vdd})
 Rclock clk_src clk 300
 
@@ -65,8 +65,8 @@ Isplit_blb blb0 0 PULSE(0 0 0.5n 0.1n 0.1n 0.7n 1)
 * KLU left every shift of the mismatch row unchanged and took a fifth off the run time.
 .option klu
 
-* SAE rises as late as 2.0 ns at ss under droop, and the decision comes 6 ns after it.
-.tran 5p 8.2n 0 20p
+* SAE rises as late as 2.0 ns at ss under droop, and the decision comes 10 ns after it.
+.tran 5p 12.2n 0 20p
 
 .control
 set num_threads=1

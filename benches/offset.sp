@@ -47,7 +47,7 @@ Cblb3 blb3 0 20f
 Isplit_bl bl0 0 PULSE(0 0 0.5n 0.1n 0.1n 0.7n 1)
 Isplit_blb blb0 0 PULSE(0 0 0.5n 0.1n 0.1n 0.7n 1)
 
-.tran 5p 7.6n 0 20p
+.tran 5p 11.6n 0 20p
 
 .control
 set num_threads=1

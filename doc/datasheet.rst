@@ -219,15 +219,23 @@ sense enable           t_SAE = t_CLK + d_SAE                                   r
 kickback               the latch sees (1 - k) of the split                     slice, floating lines
 decision               split > V_os + S_droop droop, V_os from N(mu, sigma)    offset and droop runs
 resolve                t_res = t0 + tau_latch ln(V_half / latch input)         slice at two splits
-output                 t_Q = t_SAE + t_res + d_out                             slice into 20 fF
+output                 t_Q = t_SAE + t_res + d_out, d_out the slower of rise   slice into 20 fF, both
+                       and fall                                                ways
+droop                  t_Q later by D_droop * droop when the supply pin        slice with the supply
+                       stands below its nominal value                          0.1 V low
 =====================  ======================================================  =========================
 
 The model bench (``python3 -m biolat.model``) makes these terms at every
 corner from the circuits CI simulates there. The read path bench runs one
 read through the control, one wordline driver with its row of 16 cells, the
-read column's 16 cells and the four extracted slices. The slice bench sets two
+read column's 16 cells and the four extracted slices, and gives the bitline
+slew and the data line's lag on the splits, since the amplifier's first stage
+draws both lines down together from the clock edge. The slice bench sets two
 splits on floating data lines for the resolve time, the kickback share and the
-output delay. Eight fixed-seed mismatch samples (seeds 101 to 108) each
+output delay, with PCH_B rising as far ahead of SAE and SAE rising as slowly as
+in the read path bench at the corner, since the first stage runs from PCH_B and
+its drains are released by SAE. It reads both ways, for Q's two edges, and
+once more with the supply 0.1 V low for the droop's delay. Eight fixed-seed mismatch samples (seeds 101 to 108) each
 bisect the offset quietly and with a 100 mV droop whose falling edge is
 centred on SAE. Mu is their mean, sigma their sample sigma raised to its
 upper 95 % confidence bound, and S_droop the largest shift over 0.1 V. Since

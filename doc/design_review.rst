@@ -246,9 +246,11 @@ model's rows name, are listed in the datasheet.
      - The rows ``data_line_split`` and ``data_line_split_sf_cold``.
 
 The extracted capacitances of the drawn slice's matched nets are these, read
-from ``signoff extract signoff/slice.toml slice`` on commit 74ada52. Each is
-the sum of every capacitor on the net, less the one between the two nets of
-the pair, which is listed on its own.
+from ``signoff extract signoff/slice.toml slice`` on commit 9cd5e66, after the
+two-stage amplifier was drawn. Each is the sum of every capacitor on the net,
+less the one between the two nets of the pair, which is listed on its own.
+The StrongARM's inner nodes, INNER_L and INNER_R, read 4.635 and 4.630 fF on
+commit 74ada52.
 
 .. list-table::
    :header-rows: 1
@@ -257,18 +259,18 @@ the pair, which is listed on its own.
      - Left (fF)
      - Right (fF)
      - Between (fF)
-   * - INNER_L, INNER_R
-     - 4.635
-     - 4.630
-     - 0.382
+   * - DRAIN_L, DRAIN_R
+     - 4.752
+     - 4.751
+     - 0.419
    * - OUT, OUTB
-     - 4.729
-     - 4.714
-     - 1.208
+     - 5.780
+     - 5.798
+     - 1.767
    * - DL, DLB
-     - 4.597
-     - 4.597
-     - 1.080
+     - 5.371
+     - 5.344
+     - 0.710
 
 Findings of the third review
 ----------------------------

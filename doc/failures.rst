@@ -173,6 +173,37 @@ Supply current over the limit with the extracted slice
    were narrowed to 0.30 um and 0.14 um. The read bench at tt then gave
    241.5 uA with the extracted slice.
 
+Data lines in writes
+   In a write the read switch stayed on, so the written bitline's data line
+   followed it down and was recharged in the next precharge. The read select
+   is now a NAND of the column select and the column's own write select, so
+   the read switch opens as the write switch closes. The NAND gating was tried
+   once before and dropped, because it saved nothing on the schematic; it is
+   kept now for the quiet data lines rather than for the current. On the
+   energy bench at tt with the extracted slice the data lines' share in writes
+   went from 10.93 to 7.93 uA (runs U and X of the README). They still dip in
+   a write, by about 0.3 V, because the read switch opens only two gates after
+   WEN, while the cell and the write driver have begun to pull the bitline.
+   Opening it from the latched WE instead would need a line across every
+   slice that switches in every change between reads and writes, which costs
+   about as much as it saves.
+
+Supply current of the two-stage amplifier
+   The two-stage amplifier took the data lines' share in reads from 15.62 to
+   9.02 uA and the outputs' from 13.92 to 6.53 uA at tt on the energy bench
+   with the extracted slice, but its first stage draws about 20 uA from the
+   clock edge to the decision in every read, its header fights the hold NMOS
+   for about 0.3 ns after SAE, and its PCH_B, WEN and SAE drops added wiring.
+   The read bench at tt gave 252.13 uA against the specification's 250 uA.
+   Narrower hold NMOS (1/0.5 um) cut the fight and gave 248.82 uA, but at ss
+   a balanced latch under the droop was then undecided 6 ns after SAE, so
+   they stayed at 1.5/0.5 um. The tail's long device was moved from PCH_B,
+   which switches in every cycle, to READ, which saved 1.5 uA on the
+   schematic, and the delay chain now ripples only in reads (CHAIN1 =
+   !(CLOCK & WEB)), which took the chain's share from 4.84 to 2.49 uA. The
+   read bench at tt then gave 249.49 uA. The project's 212 uA row is not met
+   and is on the pending list.
+
 Benches
 -------
 
@@ -343,6 +374,24 @@ Model fast against the access row's read
    likely the droop's. Its resolve and output
    terms are to follow the amplifier's next form, so the bias was not traced
    further.
+
+Model fast against the two-stage amplifier
+   With the new amplifier the model came out 14 % fast at tt on the schematic
+   slice, and still 8 % at tt and 15 % at ss with the extracted slice once
+   PCH_B's lead was matched, failing model_agreement. Its resolve bench released
+   PCH_B 1.25 ns before SAE, while the macro does so 0.5 to 0.8 ns before, and
+   the first stage's state at SAE depends on that lead. The bitline slew was
+   taken on one line, which the pair's channel charge now pulls down with its
+   partner, so the bitline looked 20 % lighter. The resolve bench's SAE rose
+   in 0.1 ns, while the macro's SAE, loaded by four slices, takes 0.23 ns at
+   tt and 0.32 ns at ss from 10 to 90 %, and it releases the first stage's
+   drains. The resolve bench now takes PCH_B's lead and SAE's rise from the
+   path bench at the corner, the slews are timed on the bitline and data-line
+   splits, the output term is the slower of Q's two edges, and a fourth run
+   at the droop's depth below the supply gives the drooped read's delay, which
+   the model adds to a read whose supply pin stands below its nominal value.
+   At ss the drooped read is 0.22 ns slower than the quiet one, mostly in the
+   latch, which regenerates slowly at 1.52 V and -40 C.
 
 Run time and timing resolution
 ------------------------------

@@ -4,19 +4,24 @@ BIOLAT is a 256-bit synchronous SRAM macro on SKY130 for the register bank of a
 processor. Sixteen wordlines by sixteen columns of 6T cells are read and written
 4 bits at a time through a 4:1 column mux, so the macro is addressed as 64 words
 of 4 bits. Its sense amplifier is decoupled: the data lines reach only the gates
-of an NMOS input pair, which drives a cross-coupled latch, so kickback and supply
-bounce do not enter the latch through pass devices. A PMOS isolation pair
-opens between the read switches and the data lines as SAE rises, and the
-amplifier's tail turns on two inverters later, so the input pair's kickback
-stays on the data lines and never reaches the bitlines. Every block is a
-hand-written SPICE subcircuit on the kit's `nfet_01v8` and `pfet_01v8`,
-simulated in ngspice.
+of an NMOS input pair. The pair's tail runs in reads from the end of precharge,
+so the pair's channel is formed while the data lines still hang on their
+bitlines, and at SAE only its drains move. A PMOS isolation pair opens between
+the read switches and the data lines as SAE rises, the drains are released into
+hold NMOS that keep a latch's outputs low, and the latch, on its own header,
+raises the output whose drain fell first. A NOR of the outputs then stops the
+tail, so the floating data lines stay within about 0.2 V of their level at SAE
+instead of collapsing to the pair's threshold. A NOR latch sets on the rising
+output and drives Q. The read switch of a column opens while its write select
+is on. Every block is a hand-written SPICE subcircuit on the kit's `nfet_01v8`
+and `pfet_01v8`, simulated in ngspice.
 
 The 4-column slice (precharge, column mux, isolation, write driver, sense
 amplifier and output latch) is drawn by `layout/slice.py` in gdstk, 12.82 um
-by 49.54 um (635.1 um2). Its input pair is a two-row cross-coupled quad, and
-grounded shields keep one-sided wiring off the data lines and the
-amplifier's inner nodes. Every macro bench simulates the slice's extraction.
+by 50.865 um (652.1 um2). Its input pair is a two-row cross-coupled quad, and
+grounded shields keep one-sided wiring off the data lines, the first stage's
+drains and the amplifier's outputs. Every macro bench simulates the slice's
+extraction.
 
 ![slice layout](doc/slice_layout.png)
 
