@@ -4,9 +4,9 @@ Crossings
 The five corners of the specification pair slow process with cold and fast
 process with hot. The ranges also allow the crossings below, so each block's
 shortest bench was run once at each of them, outside CI, by ``make
-crossings`` on commit 74ada52 (the crossings run). The slice benches (slice,
-offset, droop) simulate the extracted slice, and the other blocks their
-schematics. No mismatch was switched on.
+crossings`` on commit bb1c4d7 (the crossings run), with the two-stage sense
+amplifier. The slice benches (slice, offset, droop) simulate the extracted
+slice, and the other blocks their schematics. No mismatch was switched on.
 
 .. list-table::
    :header-rows: 1
@@ -48,10 +48,10 @@ the project that these benches feed is met there. No block needed mending.
      - yes
    * - decoder
      - WLE to wordline (ps)
-     - 128
-     - 116
+     - 127
+     - 115
      - 98
-     - 84
+     - 83
    * - decoder
      - wrong wordlines raised
      - 0
@@ -60,10 +60,10 @@ the project that these benches feed is met there. No block needed mending.
      - 0
    * - control
      - CLK to SAE (ns)
-     - 1.041
-     - 0.824
-     - 0.733
-     - 0.657
+     - 1.073
+     - 0.843
+     - 0.753
+     - 0.675
    * - control
      - PCH_B ahead of WLE (ps)
      - 192
@@ -102,43 +102,41 @@ the project that these benches feed is met there. No block needed mending.
      - 450
    * - slice
      - write, wordline to flip (ps)
-     - 583
-     - 475
-     - 426
-     - 431
+     - 569
+     - 488
+     - 418
+     - 408
    * - slice
      - SAE to Q (ps)
-     - 1223
-     - 1031
-     - 836
-     - 683
+     - 1091
+     - 812
+     - 663
+     - 636
    * - slice
      - data-line split at SAE (mV)
-     - 203
-     - 266
-     - 359
-     - 431
+     - 162
+     - 165
+     - 278
+     - 346
    * - offset
      - offset without mismatch (mV)
-     - 0.033
-     - -0.057
-     - 0.002
-     - 0.122
+     - 0.161
+     - 0.480
+     - 0.111
+     - 0.081
    * - droop
      - offset shift under droop (mV)
-     - -0.138
-     - -0.132
-     - -0.123
-     - -0.089
+     - 0.060
+     - 0.506
+     - 0.066
+     - 0.051
 
-At fs and 1.98 V the rising SAE couples the floating high data line through
-the isolation gates to 2.19 V, 0.21 V above VDD, about 90 ps after SAE
-crosses half the supply and before the tail pulls it down. This was read from
-a copy of the crossings run's slice deck with three added measurements. It
-forward biases the n-well junctions of the data line's PMOS devices by
-0.21 V, far below a junction's turn-on.
+The two-stage amplifier is slowest at ss and 105 C, with 1.09 ns from SAE to
+Q on the slice bench against 1.22 ns for the StrongARM before it, and the
+droop shifts its trip point most at sf and -40 C (0.51 mV), where its latch
+resolves slowly.
 
 The slowest crossing for the sense path is ss at 105 C, where the cell
 current falls to 75 uA and the slice bench's data-line split at SAE to
-203 mV, still 2.5 times the 80 mV floor of the specification. The macro
-itself was not run at the crossings.
+162 mV, still twice the 80 mV floor of the specification. The macro itself
+was not run at the crossings.

@@ -53,7 +53,7 @@ it. In the second half of the read bench every input holds its value only in
 that window and carries its complement outside it, so a capture that came
 early or late would read a wrong but legal value. At every corner each of
 those cycles raised only the addressed wordline and column select above a
-tenth of VDD and every bit was read back correctly (run G).
+tenth of VDD and every bit was read back correctly (run V).
 
 The setup is set by a race inside the macro. The address must pass the
 input latch and its predecoder before WLE rises. The decode margin below is
@@ -63,25 +63,25 @@ much later than 1.0 ns before the edge would still decode in time, so the
 macro's own least setup is about 1.0 ns less the margin. The clock to Q time
 is the read bench's slowest read into 20 fF, with a 100 mV supply droop
 centred on SAE on half of the reads, stepped at 40 ps from each read's edge
-for 3 ns (run G).
+for 3 ns (run V).
 
 =================================  ======  ======  ======  ======  ======  ======  ======
 Parameter                          tt      ss      ff      sf      fs      unit    run
 =================================  ======  ======  ======  ======  ======  ======  ======
-setup, A WE D to CLK               1.0     1.0     1.0     1.0     1.0     ns      G
-hold, CLK to A WE D                0.3     0.3     0.3     0.3     0.3     ns      G
-decode margin                      0.90    0.84    0.93    0.87    0.90    ns      G
-CLK to Q, read access              1.55    2.39    1.21    2.00    2.04    ns      G
+setup, A WE D to CLK               1.0     1.0     1.0     1.0     1.0     ns      V
+hold, CLK to A WE D                0.3     0.3     0.3     0.3     0.3     ns      V
+decode margin                      0.91    0.85    0.94    0.88    0.90    ns      V
+CLK to Q, read access              1.50    2.34    1.17    1.84    1.95    ns      V
+SAE to Q                           0.72    1.27    0.53    0.85    0.97    ns      V
 =================================  ======  ======  ======  ======  ======  ======  ======
 
 At sf and -40 C, which the project adds for the weakest read switch, the
-decode margin is 0.83 ns and the access 2.11 ns. The input latch alone, with
+decode margin is 0.84 ns and the access 1.98 ns. The input latch alone, with
 its real enable, its predecoder load and the ten other latches, captures a
 value that changes as late as 8.7 to 37.4 ps before the edge and as early as
 0.6 to 34.4 ps after it, and closes 73 to 114 ps after CLK (run H). Those
-figures are the latch's, not the macro's. Before the read bench was stepped
-finely, its 0.5 ns step limit put the access at 1.615, 2.443, 1.251, 2.088
-and 2.122 ns (run D).
+figures are the latch's, not the macro's. Before the two-stage amplifier the
+access was 1.55, 2.39, 1.21, 2.00 and 2.04 ns (run G).
 
 The corners are those of the specification: tt at 1.80 V and 25 C, ss at 1.62
 V and -40 C, ff at 1.98 V and 105 C, and sf and fs at 1.62 V and 105 C, with
@@ -100,67 +100,63 @@ the slice is drawn.
 =====================================  =======  =======  =======  ======  ==========================  ====
 Characteristic                         min      typ      max      unit    source                      run
 =====================================  =======  =======  =======  ======  ==========================  ====
-read access time, read bench           1.21     1.55     2.39     ns      macro, extracted slice      G
-read access time, model bench read     1.237    1.555    2.262    ns      macro, extracted slice      G
-read access time, model                1.165    1.503    2.216    ns      model                       G
-supply current, 100 MHz, W and R       209.4    241.35   304.3    uA      macro, extracted slice      G
-bitline split at SAE                   850      1400     1435     mV      macro, extracted slice      G
-data-line split at SAE                 250      415      550      mV      macro, extracted slice      G
-kickback on the high bitline           12.3     15.1     34.4     mV      macro, extracted slice      G
-sense offset sigma, 8 samples          1.74     1.74     2.41     mV      extracted slice             G
-sense offset sigma, 40 samples                  3.08              mV      extracted slice             G
-offset without mismatch                -0.106   -0.102   0.099    mV      extracted slice             G
-offset shift, 100 mV droop at SAE      -0.20    0.09     0.12     mV      extracted slice             G
-offset shift, 8 samples, largest                4.31     4.31     mV      extracted slice             G
-read static noise margin               290.4    400.2    410.9    mV      schematic                   G
-read failures per bit at 80 mV split   -161     -139     -110     log10   model, an extrapolation     G
+read access time, read bench           1.17     1.50     2.34     ns      macro, extracted slice      V
+read access time, model bench read     1.152    1.447    2.123    ns      macro, extracted slice      V
+read access time, model                1.112    1.399    2.086    ns      model                       V
+SAE to Q, read bench                   0.53     0.72     1.27     ns      macro, extracted slice      V
+supply current, 100 MHz, W and R       219.0    249.49   316.6    uA      macro, extracted slice      V
+bitline split at SAE                   885      1425     1475     mV      macro, extracted slice      V
+data-line split at SAE                 140      325      460      mV      macro, extracted slice      V
+data lines' fall, SAE to decision      64       198      258      mV      macro, extracted slice      V
+kickback on the high bitline           14.1     16.5     21.3     mV      macro, extracted slice      V
+sense offset sigma, 8 samples          5.05     5.05     6.73     mV      extracted slice             V
+sense offset sigma, 40 samples                  4.40              mV      extracted slice             V
+offset without mismatch                0.015    0.183    0.258    mV      extracted slice             V
+offset shift, 100 mV droop at SAE      -0.03    -0.03    0.07     mV      extracted slice             V
+offset shift, 8 samples, largest                0.08     0.36     mV      extracted slice             V
+read static noise margin               290.4    400.2    410.9    mV      schematic                   V
+read failures per bit at 80 mV split   -18.1    -14.8    -7.3     log10   model, an extrapolation     V
 sense input noise, 1 MHz to 5 GHz      0.68     0.70     1.23     mV rms  extracted slice, estimate   N
 =====================================  =======  =======  =======  ======  ==========================  ====
 
 The supply current is judged at tt alone, where the specification sets it at
-no more than 250 uA. The data-line split's minimum, 250 mV, is at sf and
--40 C, which the project adds to the five corners because the PMOS read switch
-is weakest there. The model bench's own read is quiet and stepped at 50 ps,
+no more than 250 uA, and the project holds it to 212 uA, which it does not
+meet (README). The data-line split's minimum, 140 mV, is at sf and -40 C,
+which the project adds to the five corners because the PMOS read switch is
+weakest there. The model bench's own read is quiet and stepped at 50 ps,
 while the read bench's slowest read carries a droop and narrowed inputs, so
 the read bench's access is the longer one. The offset sigma of 8 samples is
 the project's own row at every corner, while the 40-sample figure at tt is
-the specification's. The offset figures and the SNM of run G equal those of
-run D, since the offset search ends in the same final bracket as before. The
-checkerboard is stepped at 0.5 ns outside its edges, so its slowest read is
-a coarse figure beside the read bench's.
+the specification's. The sense input noise is an estimate of the StrongARM
+amplifier before this work (run N) and was not run again on the two-stage
+amplifier.
 
 Each corner in full:
 
 ==================================  ======  ======  ======  ======  ======  ======
 Figure                              tt      ss      ff      sf      fs      unit
 ==================================  ======  ======  ======  ======  ======  ======
-read access time, read bench        1.55    2.39    1.21    2.00    2.04    ns
-checkerboard, slowest read          1.538   2.358   1.212   2.000   2.031   ns
-supply current                      241.35  209.4   304.3   216.2   235.6   uA
-bitline split at SAE                1400    1310    1435    1435    850     mV
-data-line split at SAE              415     265     550     415     400     mV
-kickback on the high bitline        15.1    20.3    34.4    12.3    28.0    mV
-sense offset sigma, 8 samples       1.74    1.92    2.41    1.87    1.78    mV
-offset shift, 8 samples, largest    4.31    0.38    0.55    0.58    0.48    mV
+read access time, read bench        1.50    2.34    1.17    1.84    1.95    ns
+SAE to Q, read bench                0.72    1.27    0.53    0.85    0.97    ns
+checkerboard, slowest read          1.490   2.156   1.188   1.818   1.904   ns
+supply current                      249.49  219.0   316.6   225.0   240.7   uA
+bitline split at SAE                1425    1345    1450    1395    885     mV
+data-line split at SAE              325     185     460     330     350     mV
+data lines' fall, SAE to decision   198     240     183     169     64      mV
+kickback on the high bitline        16.5    18.8    17.2    14.1    21.3    mV
+sense offset sigma, 8 samples       5.05    5.11    5.18    5.86    6.73    mV
+offset shift, 8 samples, largest    0.08    0.36    -0.28   0.22    0.36    mV
 read static noise margin            400.2   405.8   354.7   290.4   410.9   mV
-sense input noise, estimate         0.70    0.68    0.77    1.05    1.23    mV rms
-sense noise density at 1 GHz        9.0     8.5     10.1    13.0    14.4    nV/rtHz
+model, quiet read against macro     -3.3    -1.7    -3.5    -3.2    -0.8    %
+model, drooped read against macro   -2.1    -2.3    -2.1    -2.3    1.4     %
 ==================================  ======  ======  ======  ======  ======  ======
 
-The sense amplifier's input noise is an estimate. ngspice has no periodic
-noise analysis and its devices are silent in a transient, so the noise comes
-from ``.noise`` at one frozen instant of a read, when the outputs have fallen
-0.1 V below VDD and the latch NMOS conduct, with the data lines held at the
-level they reach there through noiseless resistors (run N). Integrated from
-1 MHz to 5 GHz, the bandwidth of a 100 ps decision window, it is 0.70 mV at
-tt. Added in quadrature to the 8-sample offset sigma it raises the spread by
-about 8 %, and the regenerating latch's own noise is not in it.
-
+At sf and -40 C the read bench gives 1.98 ns of access, 1.04 ns from SAE to
+Q, a data-line split of 140 mV at SAE and a fall of 258 mV to the decision.
 The checkerboard wrote and read 512 bits correctly at every corner and in
-three mismatch samples at tt. The kickback is the largest fall of the selected
-high bitline in the 1 ns after SAE. It comes from the drooped reads, where the
-falling supply pulls the high cell node and its bitline down, while in every
-quiet read of run P at tt the high bitline did not fall after SAE at all.
+three mismatch samples at tt. The kickback is the largest fall of the
+selected high bitline in the 1 ns after SAE. It comes from the drooped reads,
+where the falling supply pulls the high cell node and its bitline down.
 
 Curves
 ------
@@ -173,34 +169,34 @@ Curves
 
 .. figure:: access_corners.png
 
-   Read access time at each corner: the read bench on the macro with the
-   extracted slice (run D), on the schematic slice (run S), and the model
-   (run M). The read bench was then stepped at 0.5 ns throughout, and its
-   figures lie 38 to 88 ps above the fine-stepped ones of run G in the tables
-   above.
+   Read access time at each corner: the read bench's slowest read on the
+   macro with the extracted slice and the model's drooped read (run V), and
+   the read bench before the two-stage amplifier (run G).
 
 .. figure:: offset_histogram.png
 
-   Input offset of the sense amplifier on the extracted slice in 40
-   fixed-seed mismatch samples at tt, bisected to 0.1 mV on floating data
-   lines (run P, equal to run D). Sigma is 3.08 mV and the mean 0.36 mV.
+   Input offset of the two-stage sense amplifier on the extracted slice in
+   40 fixed-seed mismatch samples at tt, bisected to 0.1 mV on floating data
+   lines (run V). Sigma is 4.40 mV and the mean -0.14 mV.
 
 .. figure:: data_line_kickback.png
 
    The first quiet read of slice 0 at tt on the macro with the extracted
-   slice (run P). The data lines carry a split of 490 mV at SAE. Both fall by
-   about 0.9 V when the tail turns on, and the selected bitlines do not move.
+   slice (run V). The data lines carry a split of 331 mV at SAE and fall by
+   about 0.2 V until the amplifier decides, where the NOR of its outputs
+   stops the first stage, and then stay. The StrongARM pulled them down by
+   about 0.9 V. The high bitline does not fall after SAE.
 
 .. figure:: read_failure.png
 
    Read failures per bit read against the data-line split at SAE, from the
-   model at tt (run M). The line is the failure estimate, the points are the
+   model at tt (run V). The line is the failure estimate, the points are the
    failure rate of the model's March C- over 10,048 simulated macros. Where
    the march has no failure its bound of one in 12.9 million reads is drawn.
 
 .. figure:: slice_layout.png
 
-   The drawn slice, 12.82 um by 49.54 um.
+   The drawn slice, 12.82 um by 50.865 um.
 
 Behavioural model
 -----------------
@@ -247,46 +243,50 @@ value on one column, both ways, and compares it with two reads of the macro
 with the extracted slice. The first is the same five cycles, stepped at 50 ps
 and quiet. The second reruns the read bench's slowest read at the corner from
 the read before it, with the same stored states, droop, narrowed inputs and
-40 ps windows, and lands within 1 ps of that read in the read bench. The
-row ``model_agreement`` holds the worse of the two (run G).
+40 ps windows. For that read, which carries the 100 mV droop at every corner
+but ff, the model's supply pin is lowered by the droop. The row
+``model_agreement`` holds the worse of the two (run V).
 
-=====  =========  ==========  ======  =============  =======  ======  =========  =========
-       model (ns) quiet read  error   slowest read   cycle    error   sigma, 95  S_droop
-                  (ns)                (ns)                            % (mV)     (mV/V)
-=====  =========  ==========  ======  =============  =======  ======  =========  =========
-tt     1.503      1.555       -3.4 %  1.549          31       -2.9 %  3.16       3.1
-ss     2.216      2.262       -2.0 %  2.390          31       -7.3 %  3.01       2.4
-ff     1.165      1.237       -5.8 %  1.213          5        -4.0 %  3.56       3.3
-sf     1.948      1.989       -2.1 %  2.000          31       -2.6 %  2.93       4.1
-fs     2.000      2.037       -1.8 %  2.038          31       -1.9 %  3.05       3.9
-=====  =========  ==========  ======  =============  =======  ======  =========  =========
+=====  =========  ==========  ======  =========  =============  =======  ======  =========  =========
+       model,     quiet read  error   model,     slowest read   cycle    error   sigma, 95  S_droop
+       quiet (ns) (ns)                drooped    (ns)                            % (mV)     (mV/V)
+                                      (ns)
+=====  =========  ==========  ======  =========  =============  =======  ======  =========  =========
+tt     1.399      1.447       -3.3 %  1.469      1.501          31       -2.1 %  10.06      1.6
+ss     2.086      2.123       -1.7 %  2.290      2.343          31       -2.3 %  8.99       3.7
+ff     1.112      1.152       -3.5 %  1.112      1.136          5        -2.1 %  11.05      4.3
+sf     1.696      1.752       -3.2 %  1.795      1.838          31       -2.3 %  12.13      2.7
+fs     1.834      1.849       -0.8 %  1.973      1.946          31       1.4 %   14.86      2.6
+=====  =========  ==========  ======  =========  =============  =======  ======  =========  =========
 
-The model is faster than the macro at every corner, and most at ss against
-the drooped, narrowed read, where it misses 174 ps. The model has no term for
-the droop's effect on timing, and its other terms come from quiet block
-benches, so its bias grows where the droop and the slow corner add delay. The
-terms of the amplifier and the output stage are to change with the amplifier
-work, so the bias was not traced further.
+The model is within 3.5 % of the macro at every corner. Its droop delay is
+0.70 ns/V at tt and 2.03 ns/V at ss, where the latch regenerates slowly at
+1.52 V and -40 C, so a 100 mV droop costs the drooped read 0.20 ns there.
+Before the resolve bench took PCH_B's lead and SAE's rise from the macro and
+before the droop delay was added, the model was 8 % fast at tt and 15 % at
+ss against the drooped read (design failures).
 
 The read-failure probability per bit read is estimated as
 ``Phi((|mu| + S_droop 0.1 V - split) / sigma)``, with the droop shift taken
 against the value read. It is an extrapolation of a normal distribution fitted
 to eight samples far into its tail, so it says only that failures at the
-80 mV split floor are far below 1e-9. At the design's own split it falls
-below 1e-1900 at every corner. The model's March C- runs over all 64 words
+80 mV split floor are far below 1e-9 at tt, the row's corner, while at fs,
+where eight samples gave the largest sigma, it is 10^-7.3. At the design's
+own split it falls below 1e-200 at every corner. The model's March C- runs over all 64 words
 of 10,048 simulated macros, each with fresh offsets for its four slices, at
 every split from 0 to 200 mV in 5 mV steps. Where at least 10 failures are
-expected, the march's counts lie within 1.5 standard deviations of the
-estimate at every corner (run M). One offset draw fails every read of one
+expected, the march's counts lie within 1.7 standard deviations of the
+estimate at every corner (run V). One offset draw fails every read of one
 value in its slice, so failures come in blocks of 128 or 192 reads and the
 standard deviation counts them so.
 
-The planted fault ``latch_nmos_minimum`` leaves the latch NMOS at the kit's
-minimum size in the schematic and the drawn slice. The model then puts the
-offset sigma at 37.7 mV (21.0 mV over eight samples) and the failure
-probability at 80 mV at 10^-1.70, which fails the project row at 1e-9, while
-the model still agrees with the macro within 4.5 % on the worse of its two
-reads (the fault's rerun in run G, 3.7 % in run E on the quiet read alone).
+The planted fault ``hold_nmos_minimum`` leaves the hold NMOS of the
+two-stage amplifier at the kit's minimum size in the schematic and the drawn
+slice. The model then puts the offset sigma at 20.1 mV (11.2 mV over eight
+samples) and the failure probability at 80 mV at 10^-4.07, which fails the
+project row at 1e-9, while the model still agrees with the macro within
+2.9 % (the fault's rerun in run V). It replaces ``latch_nmos_minimum``, whose
+latch NMOS left with the StrongARM amplifier.
 
 Runs
 ----
@@ -294,15 +294,11 @@ Runs
 =====  ===============================================================================  =========  ====================
 Run    What was run                                                                     Commit     Slice
 =====  ===============================================================================  =========  ====================
-D      ``bash .ci/run`` on a clean clone                                                db04167    extracted
-S      ``signoff sim signoff/biolat.toml read offset droop snm --schematic``,           74ada52    schematic
-       five corners
+V      ``bash .ci/run`` on a clean clone with an empty environment, held to six cores   bb1c4d7    extracted, and model
+W      the same on another clean clone, held to two cores, beside run V                 bb1c4d7    extracted, and model
+Y      ``signoff sim signoff/biolat.toml sense_decision --corner tt,ss,ff,sf,fs``       bb1c4d7    extracted
+G      ``bash .ci/run`` on a clean clone, before the two-stage amplifier                38a03e0    extracted, and model
 P      ``signoff sim`` of snm at five corners, offset with 40 samples and read at tt    db04167    extracted
 H      ``signoff sim signoff/biolat.toml setup_hold --corner tt,ss,ff,sf,fs``           e339b21    none
-M      ``signoff sim signoff/biolat.toml model --corner tt,ss,ff,sf,fs``                bb371c2    extracted, and model
-F      run M at tt on a copy with the patch ``latch_nmos_minimum`` and ``make layout``  e339b21    extracted, faulted
-E      ``bash .ci/run`` on a clean clone, with the faults' reruns                       c30ba5b    extracted, and model
-G      ``bash .ci/run`` on a clean clone, held to six cores, beside run T                38a03e0    extracted, and model
-T      ``bash .ci/run`` on a clean clone, held to two cores, beside run G                38a03e0    extracted, and model
 N      ``signoff sim signoff/biolat.toml sense_noise --corner tt,ss,ff,sf,fs``          8fe8801    extracted
 =====  ===============================================================================  =========  ====================

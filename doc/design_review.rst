@@ -277,9 +277,9 @@ Findings of the third review
 
 The third review read the macro with its drawn slice and model after the
 specification was met, its CI run, the read bench's waveforms at tt and ss,
-and every cell, bench and document. Rows marked open are left for the work on
-the amplifier, the read's energy and the replica timer. Runs G and T are the
-CI runs of the README.
+and every cell, bench and document. Rows marked open are left for the replica
+timer. Runs G and T are the CI runs before the two-stage amplifier, and runs
+U, V, X and Y those of the README after it.
 
 .. list-table::
    :header-rows: 1
@@ -294,20 +294,38 @@ CI runs of the README.
      - The supply current at tt has 3.4 % margin with only the slice drawn,
        and every low bitline of the selected row empties in reads and writes.
      - serious
-     - Open. The current is to be measured by block, and the self-timed read
-       is to end the wordline at SAE.
-     - The row ``supply_current``, 241.35 uA at tt in run G.
+     - Measured by block on the energy bench (README, runs U and X). The
+       bitlines of the half-selected columns take 35.1 uA and the control
+       89.8 uA. The amplifier work moved the total from 241.33 to 249.49 uA,
+       and the project's row at 212 uA is pending for the self-timed
+       wordline and a wordline segmented by column address.
+     - The rows ``supply_current`` and ``supply_current_margin``, 249.49 uA
+       at tt in run V.
    * - T2
      - The floating data lines collapse to about the pair's threshold when the
        tail turns on, and the latch regenerates through the starved pair.
      - serious
-     - Open, for the amplifier work.
-     - The read bench's access and the datasheet's data-line plot.
+     - A two-stage amplifier with the same input pair: its tail runs in reads
+       from PCH_B's rise, so the pair's channel forms while the lines hang on
+       their bitlines, its drains are released at SAE into hold NMOS, a latch
+       on its own header regenerates, and a NOR of its outputs stops the
+       tail. The lines fall 64 to 258 mV from SAE to the decision over the
+       corners, against about 1.1 V before. A current-limited tail, a
+       diode-stopped tail and a cascoded double tail were tried first (design
+       failures). SAE to Q is 0.72 ns at tt and 1.27 ns at ss, short of the
+       aims of 0.45 and 0.8 ns, and the offset sigma rose from 3.08 to
+       4.40 mV over 40 samples.
+     - ``dl_fall_mv`` beside ``kickback``, ``offset_sigma_stretch`` and
+       ``offset_sigma_corners`` in run V, and the datasheet's data-line
+       plot.
    * - T3
      - The NAND output latch trips near the bottom of OUT's swing.
      - serious
-     - Open, for the amplifier work.
-     - ``access_time_stretch``, met at ss in run G.
+     - The amplifier's outputs now rest low and only the winner rises, and a
+       NOR latch sets on the rising output. Q falls through one stage more
+       than it rises, and the model takes the slower edge.
+     - ``access_time_stretch`` and ``q_holds_in_writes`` in run V, and the
+       design bench ``sense_decision`` (run Y).
    * - T4
      - Timed figures came from a 0.5 ns step limit, which put Q up to 0.1 ns
        late, and the model was compared with another, quiet read.
@@ -340,8 +358,13 @@ CI runs of the README.
      - The droop bench drives SAE, PCH_B and the column select from undrooped
        sources, and tt sample 8 of ``droop_shift_mismatch`` stands out.
      - minor
-     - Open, for the amplifier work.
-     - ``droop_shift_mismatch``.
+     - SAE and WEN come from the macro's control on the drooped supply, and
+       the precharge release and column 0 from drivers on it. Sample 8 was
+       the bench's output latch left balanced by the operating point, shown
+       by silencing one device group's mismatch at a time while keeping
+       every draw (design failures). Both benches now start with the output
+       latch set.
+     - ``droop_shift_mismatch`` and ``droop_shift`` in run V.
    * - T8
      - No bench read one word twice without a write between.
      - minor
@@ -351,8 +374,12 @@ CI runs of the README.
    * - T9
      - In a write the read switch stays on, so both data lines discharge.
      - minor
-     - Open, for the energy work.
-     - The row ``supply_current``.
+     - The read select is a NAND of the column select and the column's write
+       select, so the read switch opens as the write switch closes. The data
+       lines' share in writes fell from 10.93 to 7.93 uA, since they still
+       dip about 0.3 V before the switch opens.
+     - The energy bench (runs U and X), and every write at every corner of
+       the checkerboard and read benches in run V.
    * - T10
      - The delay chain's comment said its NMOS sets the delay, while half of
        its edges are driven by PMOS.
@@ -363,8 +390,10 @@ CI runs of the README.
      - The kickback row watches the bitline, which the isolation shields,
        while the data lines' fall at the decision has no figure.
      - minor
-     - Open, for the amplifier work.
-     - ``kickback``.
+     - The read bench prints ``dl_fall_mv``, the larger fall of the two data
+       lines from SAE to the moment the amplifier's outputs stand half the
+       supply apart, beside the kickback at every corner.
+     - ``kickback`` and ``dl_fall_mv`` in run V.
 
 Findings on the plan for the work beyond the specification
 ----------------------------------------------------------
@@ -382,13 +411,20 @@ Findings on the plan for the work beyond the specification
      - The self-timed read alone could not bring the supply current to a
        175 uA row.
      - serious
-     - Open, for the energy work.
-     - The row ``supply_current``.
+     - The current was measured by block against a budget that adds up to
+       the pins (runs U and X), and the row was set at 212 uA, 15 % below the
+       specification. It is not met and is pending, with its attempts in the
+       design failures.
+     - The project row ``supply_current_margin``.
    * - P2
      - The output-latch fix assumed the amplifier's polarity.
      - serious
-     - Open, for the amplifier work.
-     - ``q_holds_in_writes``.
+     - The output stage follows the two-stage amplifier, whose outputs rest
+       low: a NOR latch, which holds in writes and between reads and sets on
+       the rising output. The read bench counts every instant at which both
+       stored nodes stand above half the supply.
+     - The project rows ``stored_nodes_exclusive`` and
+       ``q_holds_in_writes`` at every corner in run V.
    * - P3
      - Replica cells would hold a state that nothing sets.
      - serious

@@ -264,6 +264,16 @@ Outlying droop shift of tt sample 8
    start with STORED low by ``.ic``, and with that state set sample 8 shifted
    0.29 to 0.50 mV.
 
+Undecided steps at ss under droop with the two-stage latch
+   In a first CI run of the two-stage amplifier, ss samples 4 and 7 of
+   ``droop_shift_mismatch`` each left a bisection step undecided 6 ns after
+   SAE, at splits of 5.8 and 18.2 mV close to their own trip points, so the
+   row could not be judged. At ss
+   and -40 C with the supply drooped to 1.52 V, a latch that starts balanced
+   sits where both its NMOS and PMOS are near threshold and regenerates
+   slowly. The decision now waits 10 ns, and all eight ss samples then
+   decided, with the largest shift 0.364 mV.
+
 Droop settings lost between steps
    ngspice's ``reset`` reloads the deck and drops earlier ``alter`` commands,
    so the offset and droop benches lost their bisection setting. Each step then

@@ -72,95 +72,162 @@ every figure by corner with its source and run.
 
 | run | what was run | commit | slice |
 |---|---|---|---|
-| G | `bash .ci/run` on a clean clone with an empty HOME, held to cores 2 to 7 | 38a03e0 | extracted, and the model |
-| T | the same on another clean clone, held to cores 0 and 1, beside run G | 38a03e0 | extracted, and the model |
-| S | `signoff sim signoff/biolat.toml read offset droop snm --schematic --corner tt,ss,ff,sf,fs` | 74ada52 | schematic |
-| E | `bash .ci/run` on a clean clone, on eight cores, before the read bench was stepped finely | c30ba5b | extracted, and the model |
+| V | `bash .ci/run` on a clean clone with an empty environment and HOME, held to cores 2 to 7 | bb1c4d7 | extracted, and the model |
+| W | the same on another clean clone, held to cores 0 and 1, beside run V | bb1c4d7 | extracted, and the model |
+| X | `signoff sim signoff/biolat.toml energy --corner tt --samples 0` | bb1c4d7 | extracted |
+| Y | `signoff sim signoff/biolat.toml sense_decision --corner tt,ss,ff,sf,fs --samples 0` | bb1c4d7 | extracted |
+| U | the energy bench at tt on the circuits before the two-stage amplifier | 794605a | extracted |
+| G | `bash .ci/run` on a clean clone, held to six cores, before the two-stage amplifier | 38a03e0 | extracted, and the model |
 
-The commits after 38a03e0 change only documents. In
-runs G and T every macro bench and the offset and droop benches simulate the
-extraction of the drawn slice, with the control, latches, decoders and
-bitcells still from their schematics. Run S puts the schematic slice in their
-place, on the earlier read bench that was stepped at 0.5 ns throughout and
-held its inputs for 9.7 ns. The checkerboard was not run on the schematic
-slice after the first cut, and the SNM bench simulates the bitcell's schematic
-in both. The model bench simulates the model's blocks with the extracted slice
-and runs the model in Icarus Verilog. The worst figure is taken over the five
-corners of the specification unless the where column names fewer. The access
-is given to 10 ps and the splits to 5 mV, the resolution that halving the read
-bench's fine step shows (design failures).
+The commits after bb1c4d7 change only documents. In runs V and W every macro
+bench and the offset and droop benches simulate the extraction of the drawn
+slice, with the control, latches, decoders and bitcells still from their
+schematics (signoff calls the droop rows "on the schematic" since the bench
+now carries the control's schematic). The SNM bench simulates the bitcell's
+schematic. The model bench simulates the model's blocks with the extracted
+slice and runs the model in Icarus Verilog. The worst figure is taken over
+the five corners of the specification unless the where column names fewer.
 
-| row | limit | extracted slice, run G | where | schematic, run S | where |
+| row | limit | run V | where | before, run G | where |
 |---|---|---|---|---|---|
-| function_tt, checkerboard read back | 512 bits | 512 | tt | not run | |
-| function, checkerboard read back | 512 bits | 512 | every corner | not run | |
-| function_mismatch | 512 bits | 512 | 3 samples at tt | not run | |
-| access_time | at most 4 ns | 2.39 ns | ss | 2.079 ns | ss |
-| offset_sigma | at most 10 mV | 3.08 mV | 40 samples at tt | 3.95 mV | 40 samples at tt |
-| droop_shift | within 10 mV | -0.20 mV | fs | 0.10 mV | ff |
-| bitline_split | at least 80 mV | 1310 mV | ss | 1569 mV | ss |
+| function_tt, checkerboard read back | 512 bits | 512 | tt | 512 | tt |
+| function, checkerboard read back | 512 bits | 512 | every corner | 512 | every corner |
+| function_mismatch | 512 bits | 512 | 3 samples at tt | 512 | 3 samples at tt |
+| access_time | at most 4 ns | 2.34 ns | ss | 2.39 ns | ss |
+| offset_sigma | at most 10 mV | 4.40 mV | 40 samples at tt | 3.08 mV | 40 samples at tt |
+| droop_shift | within 10 mV | 0.07 mV | ff | -0.20 mV | fs |
+| bitline_split | at least 80 mV | 1345 mV | ss | 1310 mV | ss |
 | read_snm | at least 120 mV | 290 mV | sf | 290 mV | sf |
-| supply_current | at most 250 uA | 241.35 uA | tt | 199.0 uA | tt |
-| model_agreement | within 10 % | -7.3 % (model 2.216 ns, macro 2.390 ns) | ss | not run | |
-| offset_sigma_stretch | at most 5 mV | 3.08 mV | 40 samples at tt | 3.95 mV | 40 samples at tt |
-| access_time_stretch | at most 2.5 ns | 2.39 ns | ss | 2.079 ns | ss |
-| droop_shift_mismatch (project) | within 10 mV | 4.31 mV | 8 samples at each corner, worst at tt | 0.83 mV | 8 samples at each corner, worst at sf |
-| offset_sigma_corners (project) | at most 10 mV | 2.41 mV | 8 samples at each corner, worst at ff | 3.91 mV | 8 samples at each corner, worst at ff |
-| offset_nominal (project) | within 2 mV | -0.11 mV | ff | -0.28 mV | sf |
-| kickback (project) | at most 100 mV | 34.4 mV | ff | 60.4 mV | ff |
-| data_line_split (project) | at least 80 mV | 265 mV | ss | 457 mV | ss |
-| data_line_split_sf_cold (project) | at least 80 mV | 250 mV | sf at -40 C | 439 mV | sf at -40 C |
-| read_bits (project) | 72 bits | 72 | every corner | 64 of 64 | every corner |
+| supply_current | at most 250 uA | 249.49 uA | tt | 241.35 uA | tt |
+| model_agreement | within 10 % | -3.5 % (model 1.112 ns, macro 1.152 ns) | ff | -7.3 % | ss |
+| offset_sigma_stretch | at most 5 mV | 4.40 mV | 40 samples at tt | 3.08 mV | 40 samples at tt |
+| access_time_stretch | at most 2.5 ns | 2.34 ns | ss | 2.39 ns | ss |
+| droop_shift_mismatch (project) | within 10 mV | 0.36 mV | 8 samples at each corner, worst at ss | 4.31 mV | worst at tt |
+| offset_sigma_corners (project) | at most 10 mV | 6.73 mV | 8 samples at each corner, worst at fs | 2.41 mV | worst at ff |
+| offset_nominal (project) | within 2 mV | 0.26 mV | ss | -0.11 mV | ff |
+| kickback (project) | at most 100 mV | 21.3 mV | fs | 34.4 mV | ff |
+| data_line_split (project) | at least 80 mV | 185 mV | ss | 265 mV | ss |
+| data_line_split_sf_cold (project) | at least 80 mV | 140 mV | sf at -40 C | 250 mV | sf at -40 C |
+| read_bits (project) | 72 bits | 72 | every corner | 72 | every corner |
 | q_holds_in_writes (project) | 0 cycles | 0 | every corner | 0 | every corner |
-| q_holds_on_reread (project) | 0 cycles | 0 | every corner | not run | |
-| single_select (project) | 0 lines | 0 | every corner | not run | |
-| read_failure_80mv (project) | log10 at most -9 | -139.2, from the model | tt | not run | |
+| q_holds_on_reread (project) | 0 cycles | 0 | every corner | 0 | every corner |
+| single_select (project) | 0 lines | 0 | every corner | 0 | every corner |
+| stored_nodes_exclusive (project) | 0 samples | 0 | every corner | | |
+| supply_current_margin (project) | at most 212 uA | 249.49 uA, not met, pending | tt | | |
+| read_failure_80mv (project) | log10 at most -9 | -14.8, from the model | tt | -139.2 | tt |
 
-The read bench steps each read at 40 ps for 3 ns from its rising edge. With
-the extracted slice (run G) its access is 1.55 ns at tt, 1.21 ns at ff,
-2.00 ns at sf and 2.04 ns at fs. Before the fine step, at 0.5 ns throughout,
-it was 1.615, 2.443, 1.251, 2.088 and 2.122 ns at tt, ss, ff, sf and fs
-(run E). The slowest read is the drooped
-read of word 8 after writes to words 8 and 9 at every corner but ff, where it
-is a quiet read of word 63. The kickback on the selected high bitline is
-15.1 mV at tt, 20.3 mV at ss, 12.3 mV at sf and 28.0 mV at fs, at most 3.2 %
-of the bitline split, and it comes from the drooped reads, where the supply's
-fall pulls the high bitline down. The offset sigma over 8 samples is 1.74 mV
-at tt, 1.92 mV at ss, 2.41 mV at ff, 1.87 mV at sf and 1.78 mV at fs.
+`signoff run signoff/biolat.toml` ends SIGNOFF OPEN in runs V and W: every
+row passes but the project's supply current row at 212 uA, which is on the
+pending list with its attempts. The three planted faults are caught, and
+`signoff run signoff/slice.toml` ends SIGNOFF PASS.
+
+| figure, read bench | tt | ss | ff | sf | fs | sf, -40 C |
+|---|---|---|---|---|---|---|
+| access, CLK to Q (ns) | 1.50 | 2.34 | 1.17 | 1.84 | 1.95 | 1.98 |
+| SAE to Q (ns) | 0.72 | 1.27 | 0.53 | 0.85 | 0.97 | 1.04 |
+| data lines' fall, SAE to the decision (mV) | 198 | 240 | 183 | 169 | 64 | 258 |
+| kickback on the selected high bitline (mV) | 16.5 | 18.8 | 17.2 | 14.1 | 21.3 | 17.2 |
+| data-line split at SAE (mV) | 325 | 185 | 460 | 330 | 350 | 140 |
+| supply current (uA) | 249.49 | 219.0 | 316.6 | 225.0 | 240.7 | 214.1 |
+
+The data lines now fall by a fifth of a volt or less from SAE to the moment
+the amplifier's outputs stand half the supply apart, against about 1.1 V
+before (1.9 to 0.75 V at tt), where the StrongARM's tail pulled them down to
+its pair's threshold. SAE to Q misses its aims of 0.45 ns at tt and 0.8 ns
+at ss. On the schematic slice the macro gave 0.43 and 0.71 ns, but the
+drawn slice adds 4.75 fF of wiring to each first-stage drain and 5.8 fF to
+each output, and the first stage's tail current, kept small so that the
+pair's source barely moves, then takes longer to release the hold NMOS
+(run Y: the amplifier decides 0.47 to 0.83 ns after SAE over the corners).
+The data-line split at SAE fell by a third, since the pair's gates, now in
+moderate inversion before SAE, load the lines more, and is lowest at sf and
+-40 C (140 mV against the 80 mV row). The offset sigma over 40 samples rose
+from 3.08 to 4.40 mV, within the 5 mV stretch row, and over 8 samples it is
+5.05 mV at tt, 5.11 mV at ss, 5.18 mV at ff, 5.86 mV at sf and 6.73 mV at fs,
+in each case with one sample near 12 to 13 mV. The latch PMOS, which both
+outputs rise through before the holds let go, refer about half of their
+threshold mismatch to the input (design failures).
 
 In the second half of the read bench A, WE and D are valid only from 1.0 ns
 before to 0.3 ns after each rising edge and carry their complements outside.
 Every cycle raised only the addressed wordline and column select, and the
 decode race, from the last predecode line crossing mid-rail to WLE rising,
-had at least 0.84 ns of margin at ss, 0.90 ns at tt and 0.83 ns at sf and
--40 C. The supply current is averaged over the quiet cycles of the first
-half, which keep 9.7 ns of setup. On one tree at tt, with the narrowed
-inputs and without them, it was 241.350 uA both times, while the average
-over the second half rose from 241.5 to 348.2 uA with them. Word 9 is read
-twice with no write between in each half, and Q did not move in the second
-read at any corner.
+had at least 0.85 ns of margin at ss, 0.91 ns at tt and 0.84 ns at sf and
+-40 C. Word 9 is read twice with no write between in each half, Q did not
+move in the second read or in any write, and no instant had both stored
+nodes of an output latch above half the supply, at any corner.
 
 The real-valued model, `model/biolat_model.sv`, takes its terms at each
 corner from block benches that the model bench runs there, and runs in
 Icarus Verilog. The model bench compares it with two reads of the macro: its
 own quiet five-cycle read, and a rerun from stored states of the read bench's
-slowest read at the corner, which lands within 1 ps of that read in the read
-bench. `model_agreement` holds the worse of the two. The model is 1.503
-against 1.555 and 1.549 ns at tt, 2.216 against 2.262 and 2.390 ns at ss,
-1.165 against 1.237 and 1.213 ns at ff, 1.948 against 1.989 and 2.000 ns at
-sf and 2.000 against 2.037 and 2.038 ns at fs. It is fast at every corner,
-most against the drooped read at ss, since it has no term for the droop's
-effect on timing. Its read-failure estimate at the 80 mV split floor is
-10^-139 per bit read at tt, an extrapolation far into the tail of a sigma
-fitted to eight samples, and its March C- over 10,048 simulated macros
-agrees with the estimate wherever ten failures are expected. With the
-planted fault `latch_nmos_minimum`, the latch NMOS at the kit's minimum size,
-the estimate rises to 10^-1.7 and the row fails.
+slowest read at the corner. `model_agreement` holds the worse of the two.
+The model now takes PCH_B's lead over SAE and SAE's rise time from the macro's
+path at the corner, the slower of Q's two edges, and a delay for a drooped
+supply, which it adds to the drooped read. It is 1.399 against 1.447 and
+1.469 against 1.501 ns at tt, 2.086 against 2.123 and 2.290 against 2.343 ns
+at ss, 1.112 against 1.152 and 1.136 ns at ff, 1.696 against 1.752 and 1.795
+against 1.838 ns at sf, and 1.834 against 1.849 and 1.973 against 1.946 ns at
+fs. Its read-failure estimate at the 80 mV split floor is 10^-14.8 per bit
+read at tt, an extrapolation of a sigma fitted to eight samples, and its
+March C- over 10,048 simulated macros agrees with the estimate wherever ten
+failures are expected. With the planted fault `hold_nmos_minimum`, the hold
+NMOS at the kit's minimum size, the estimate rises to 10^-4.07 and the row
+fails. It replaces `latch_nmos_minimum`, whose latch NMOS left with the
+StrongARM.
 
-One mismatch sample stands out in droop_shift_mismatch. At tt, sample 8
-shifts by 4.31 mV when the droop's falling edge ends at SAE (8.99 mV against
-4.68 mV quiet), while the other 39 samples stay within 0.58 mV. Its cause has
-not been found yet.
+Sample 8 at tt of droop_shift_mismatch, which shifted 4.31 mV before, was the
+droop bench's own output latch left balanced by the operating point and
+settling the other way under the droop. The droop bench now takes SAE and WEN
+from the macro's control on the drooped supply, and the offset and droop
+benches start with the output latch set (design failures).
+
+### Supply current by block
+
+The energy bench (`signoff sim signoff/biolat.toml energy --corner tt`) runs
+the read bench's plan at tt on `biolat_supplies`, a copy of the top netlist
+with one supply pin for each block group, and sets C times the swing of each
+line beside the pins, over the same quiet cycles as `idd_ua`. A line draws C
+times each of its rises from VDD. The C of a line is its wire (the top-level
+estimates and the slice's extraction) plus the gate and junction loads of its
+devices, measured in the same run. The residual holds what C times swing
+misses: short-circuit and static current, leakage and the stack nodes. Run U
+is the circuit before this work (794605a) and run X the present one; both
+simulate the extracted slice.
+
+| block or line | run U (uA) | run X (uA) |
+|---|---|---|
+| input latches, pin | 21.47 | 21.77 |
+| control, pin | 88.40 | 89.79 |
+| of which PCH_B | 15.12 | 16.98 |
+| of which WLE | 13.76 | 13.73 |
+| of which LATCH_EN | 10.41 | 10.35 |
+| of which WEN | 10.17 | 11.68 |
+| of which SAE | 7.96 | 9.20 |
+| of which the delay chain | 4.88 | 2.49 |
+| of which the clock buffers | 12.70 | 12.60 |
+| predecoders, pin | 6.77 | 7.00 |
+| wordline drivers, pin | 6.84 | 6.83 |
+| array, pin | 1.05 | 1.31 |
+| slices, pins | 116.82 | 122.78 |
+| of which the bitlines of the selected columns | 14.04 | 13.72 |
+| of which the bitlines of the half-selected columns | 35.39 | 35.10 |
+| of which the data lines in reads | 15.62 | 9.02 |
+| of which the data lines in writes | 10.93 | 7.93 |
+| of which the write lines | 9.68 | 10.09 |
+| of which the amplifier's outputs | 13.92 | 6.53 |
+| of which the amplifier's inner nodes, taken as a full swing a read | 20.70 | 33.51 |
+| residual over the whole macro | -1.74 | 8.92 |
+| all pins, equal to the single supply | 241.33 | 249.49 |
+
+The two-stage amplifier halved the data lines' and outputs' share, but its
+first stage draws about 20 uA from the clock edge to the decision in every
+read, its header fights the hold NMOS for about 0.3 ns after SAE (the residual
+went from -1.7 to +8.9 uA), and its drops of PCH_B, WEN and SAE added wiring
+to the control's lines. The largest items left are the half-selected columns,
+whose bitlines empty in every cycle while the wordline stays on for the whole
+high phase, and the control. The project's row at 212 uA is on the pending
+list.
 
 ### Run time
 
