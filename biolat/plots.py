@@ -322,7 +322,7 @@ def plot_access_corners(data, out):
         x = [i + (number - (len(sources) - 1) / 2) * width
              for i, c in enumerate(corners) if (c, source) in access]
         y = [access[c, source] for c in corners if (c, source) in access]
-        bars = axes.bar(x, y, width * 0.9, color=SOURCE_COLOURS.get(source),
+        bars = axes.bar(x, y, width * 0.9, color=SOURCE_COLOURS.get(source, "0.6"),
                         label=SOURCES.get(source, source))
         axes.bar_label(bars, fmt="%.3f", label_type="center", rotation=90, color="white",
                        fontsize=7)
