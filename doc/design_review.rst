@@ -228,10 +228,11 @@ model's rows name, are listed in the datasheet.
      - minor
      - The model's fault is aimed at the project row ``read_failure_80mv``,
        the model's failure estimate at the 80 mV split floor at tt.
-     - The planted circuit fault ``latch_nmos_minimum``, which fails
-       ``read_failure_80mv`` (10^-1.70 against 1e-9) while
-       ``model_agreement`` stays at -4.0 % in run F, -3.7 % in the
-       fault's rerun of CI run E and -4.5 % in that of run G (README).
+     - The planted circuit fault ``hold_nmos_minimum``, which fails
+       ``read_failure_80mv`` (10^-4.07 against 1e-9) while
+       ``model_agreement`` stays at -2.9 % in the fault's rerun of run V.
+       Before the two-stage amplifier ``latch_nmos_minimum`` did so
+       (10^-1.70, -4.5 % in run G).
    * - M3
      - Once the slice's five blocks leave the cell list, LVS cannot find
        their subcircuits.

@@ -79,9 +79,9 @@ every figure by corner with its source and run.
 | U | the energy bench at tt on the circuits before the two-stage amplifier | 794605a | extracted |
 | G | `bash .ci/run` on a clean clone, held to six cores, before the two-stage amplifier | 38a03e0 | extracted, and the model |
 
-The commits after bb1c4d7 change only documents. In runs V and W every macro
-bench and the offset and droop benches simulate the extraction of the drawn
-slice, with the control, latches, decoders and bitcells still from their
+The commits after bb1c4d7 change only documents and one colour in the plot
+script. In runs V and W every macro bench and the offset and droop benches
+simulate the extraction of the drawn slice, with the control, latches, decoders and bitcells still from their
 schematics (signoff calls the droop rows "on the schematic" since the bench
 now carries the control's schematic). The SNM bench simulates the bitcell's
 schematic. The model bench simulates the model's blocks with the extracted
