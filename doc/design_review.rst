@@ -344,8 +344,9 @@ U, V, X and Y those of the README after it.
        device bypass, the checkerboard looser tolerances, and the offset
        search runs fewer steps. Looser step control was measured for the
        checkerboard and rejected.
-     - Run T, 88.8 minutes held to two cores, and run G, 177.0
-       CPU-minutes, in the README.
+     - Run W, 95.7 minutes held to two cores, and run V, 196.7
+       CPU-minutes on six, in the README, after the two-stage amplifier
+       (runs T and G, 88.8 minutes and 177.0 CPU-minutes, before it).
    * - T6
      - The published setup and hold were the input latch's, while every
        macro bench held its inputs 9.7 ns before the edge.
@@ -437,7 +438,7 @@ Findings on the plan for the work beyond the specification
      - The model's comparison reruns three or four cycles, fine steps are
        kept to windows around each read, and the CPU time of each bench is
        in the README.
-     - Runs G and T in the README.
+     - Runs V and W in the README, with the CPU time of each bench.
    * - P5
      - A setup and hold window in the quiet cycles would have raised the
        supply current measured there.

@@ -231,40 +231,32 @@ list.
 
 ### Run time
 
-Each ngspice run has one thread. Run T held a clean clone's `.ci/run` to two
-cores (`taskset -c 0,1`) and run G another to the other six, started within a
-minute of each other, so for the first 36 minutes every run shared the
-machine's memory traffic with up to seven others. The times of single runs
-are their wall times, which equal their CPU times with one thread a core.
+Each ngspice run has one thread. Run W held a clean clone's `.ci/run` to two
+cores (`taskset -c 0,1`) and run V another to the other six, started 50 s
+apart, so for V's 41 minutes every run shared the machine's memory traffic
+with up to seven others. The times of single runs are their wall times,
+which equal their CPU times with one thread a core.
 
-| bench | runs in CI | one run at tt, T | slowest run, T | all runs, T | all runs, G |
+| bench | runs in CI | one run at tt, W | slowest run, W | all runs, W | all runs, V |
 |---|---|---|---|---|---|
-| checkerboard | 8 | 15.2 min | 16.8 min at ss | 119.7 min | 124.1 min |
-| read | 6 | 5.3 min | 5.3 min at tt | 24.3 min | 29.8 min |
-| model | 5 | 2.1 min | 2.3 min at fs | 10.5 min | 12.9 min |
-| droop | 45 | 5 s | 7 s, tt sample 8 | 3.9 min | 4.2 min |
-| offset | 77 | 2 s | 3 s | 3.1 min | 3.1 min |
-| snm | 5 | 1 s | 1 s | 0.1 min | 0.1 min |
-| fault reruns: snm, offset, model | 5, 5, 1 | | 2.6 min, model at tt | 3.1 min | 3.0 min |
-| droop, slice configuration | 5 | 9 s | 9 s | 0.5 min | 0.4 min |
-| DRC, LVS and extraction of the slice | 1 | | | 0.1 min | 0.1 min |
+| checkerboard | 8 | 15.8 min | 17.0 min at ss | 121.2 min | 127.7 min |
+| read | 6 | 5.0 min | 5.2 min at ss | 28.1 min | 32.2 min |
+| model | 5 | 3.3 min | 3.4 min at ss | 15.6 min | 18.1 min |
+| droop | 45 | 11 s | 17 s, ss sample 7 | 8.6 min | 9.8 min |
+| offset | 77 | 4 s | 8 s | 4.8 min | 5.3 min |
+| snm | 5 | 1 s | 1 s | 0.0 min | 0.1 min |
+| fault reruns: snm, model, offset | 5, 1, 5 | | 3.3 min, model at tt | 3.9 min | 4.0 min |
+| droop, slice configuration | 5 | 15 s | 15 s | 1.0 min | 0.9 min |
 
-Run T took 88.8 minutes of wall time and 169.3 CPU-minutes (10,083 s of user
-and 75 s of system time), within the 110 minutes that CI's 120-minute limit
-leaves on two cores. Run G took 177.0 CPU-minutes (10,521 s and 96 s) in
-35.5 minutes on six cores, within the aim of 180. The same pair of runs on
-008bc33, which lacks the bisection's step-count guard, the stimulus writer's
-present structure and some documents, took 85.2 minutes and 162.4
-CPU-minutes held to two cores and 179.5 CPU-minutes on six. All four ended
-SIGNOFF PASS for both configurations with the same figures. The levers were a start from
-stored states in every macro run, device bypass in both macro benches, the
-looser absolute tolerances of the checkerboard, and a bisection that starts
-on a narrow bracket. The fine step in each read's window and the model's
-rerun of the slowest read added time back. Before them, run E took 454
-CPU-minutes. The same circuits have taken about half as long on another
-machine of this kind, so CPU times of different machines compare only
-roughly, and the design failures give what each lever is worth as a ratio
-on one machine.
+Run W took 95.7 minutes of wall time and 182.2 CPU-minutes (10,849 s of user
+and 83 s of system time), within the 110 minutes that CI's 120-minute limit
+leaves on two cores. Run V took 196.7 CPU-minutes (11,708 s and 97 s) in
+40.7 minutes on six cores, over the aim of 180. Before the two-stage
+amplifier the same pair took 88.8 minutes and 169.3 CPU-minutes on two cores
+and 177.0 CPU-minutes on six (runs T and G on 38a03e0). The model bench
+grew by a falling-edge and a drooped resolve run at each corner, the droop
+bench by the control it now carries, and the offset and droop benches by the
+decision's wait, from 6 to 10 ns after SAE.
 
 ## Running it
 
