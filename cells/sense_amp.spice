@@ -5,7 +5,7 @@
 * The tail runs from the clock edge, so the pair's channel is formed while the data lines
 * still hang on their bitlines, and at SAE only the drains move. A tail switched at SAE
 * draws that channel charge from the floating lines and pulls them to the pair's threshold.
-XINL1 DRAIN_L DL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2, the four together refer about 2.7 mV sigma to the input
+XINL1 DRAIN_L DL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 um2, about 2.8 mV sigma of the 4.4 mV measured at the input, the latch PMOS most of the rest
 XINL2 DRAIN_L DL TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XINR1 DRAIN_R DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XINR2 DRAIN_R DLB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -207,6 +207,14 @@ Supply current of the two-stage amplifier
 Benches
 -------
 
+Model path bench at ss timed on a split it never reached
+   When the bitline slew and the data line's lag were first timed on the
+   splits, the data-line split had to reach 250 mV, which it never did before
+   SAE at ss with the two-stage amplifier (172 mV there), and the model bench
+   failed at ss with no figure. The data line's lag is now timed at a 100 mV
+   split, which it passes before SAE at every corner, and the bitline's slew
+   stays on its 50 to 250 mV window.
+
 Offset and droop benches drove the bitlines
    Both benches held the bitlines through 1 kohm, so the kickback's charge was
    restored within about 60 ps and neither bench met the floating data lines
