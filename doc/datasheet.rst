@@ -97,39 +97,41 @@ slice, from the schematic, or from the model. The setup bench, the bitcell and
 the control, latch and decoder blocks are schematics in every run, and only
 the slice is drawn.
 
-=====================================  =======  =======  =======  ======  ==========================  ====
-Characteristic                         min      typ      max      unit    source                      run
-=====================================  =======  =======  =======  ======  ==========================  ====
-read access time, read bench           1.17     1.50     2.34     ns      macro, extracted slice      V
-read access time, model bench read     1.152    1.447    2.123    ns      macro, extracted slice      V
-read access time, model                1.112    1.399    2.086    ns      model                       V
-SAE to Q, read bench                   0.53     0.72     1.27     ns      macro, extracted slice      V
-supply current, 100 MHz, W and R       219.0    249.49   316.6    uA      macro, extracted slice      V
-bitline split at SAE                   885      1425     1475     mV      macro, extracted slice      V
-data-line split at SAE                 140      325      460      mV      macro, extracted slice      V
-data lines' fall, SAE to decision      64       198      258      mV      macro, extracted slice      V
-kickback on the high bitline           14.1     16.5     21.3     mV      macro, extracted slice      V
-sense offset sigma, 8 samples          5.05     5.05     6.73     mV      extracted slice             V
-sense offset sigma, 40 samples                  4.40              mV      extracted slice             V
-offset without mismatch                0.015    0.183    0.258    mV      extracted slice             V
-offset shift, 100 mV droop at SAE      -0.03    -0.03    0.07     mV      extracted slice             V
-offset shift, 8 samples, largest                0.08     0.36     mV      extracted slice             V
-read static noise margin               290.4    400.2    410.9    mV      schematic                   V
-read failures per bit at 80 mV split   -18.1    -14.8    -7.3     log10   model, an extrapolation     V
-sense input noise, 1 MHz to 5 GHz      0.68     0.70     1.23     mV rms  extracted slice, estimate   N
-=====================================  =======  =======  =======  ======  ==========================  ====
+=============================================  =======  =======  =======  ======  ==========================  ====
+Characteristic                                 min      typ      max      unit    source                      run
+=============================================  =======  =======  =======  ======  ==========================  ====
+read access time, read bench                   1.17     1.50     2.34     ns      macro, extracted slice      V
+read access time, model bench read             1.152    1.447    2.123    ns      macro, extracted slice      V
+read access time, model                        1.112    1.399    2.086    ns      model                       V
+SAE to Q, read bench                           0.53     0.72     1.27     ns      macro, extracted slice      V
+supply current, 100 MHz, W and R, mixed data   219.0    249.49   316.6    uA      macro, extracted slice      V
+bitline split at SAE                           885      1425     1475     mV      macro, extracted slice      V
+data-line split at SAE                         140      325      460      mV      macro, extracted slice      V
+data lines' fall, SAE to decision              64       198      258      mV      macro, extracted slice      V
+kickback on the high bitline                   14.1     16.5     21.3     mV      macro, extracted slice      V
+sense offset sigma, 8 samples                  5.05     5.05     6.73     mV      extracted slice             V
+sense offset sigma, 40 samples                          4.40              mV      extracted slice             V
+offset without mismatch                        0.015    0.183    0.258    mV      extracted slice             V
+offset shift, 100 mV droop at SAE              -0.03    -0.03    0.07     mV      extracted slice             V
+offset shift, 8 samples, largest                        0.08     0.36     mV      extracted slice             V
+read static noise margin                       290.4    400.2    410.9    mV      schematic                   V
+read failures per bit at 80 mV split           -18.1    -14.8    -7.3     log10   model, an extrapolation     V
+=============================================  =======  =======  =======  ======  ==========================  ====
 
 The supply current is judged at tt alone, where the specification sets it at
 no more than 250 uA, and the project holds it to 212 uA, which it does not
-meet (README). The data-line split's minimum, 140 mV, is at sf and -40 C,
-which the project adds to the five corners because the PMOS read switch is
-weakest there. The model bench's own read is quiet and stepped at 50 ps,
-while the read bench's slowest read carries a droop and narrowed inputs, so
-the read bench's access is the longer one. The offset sigma of 8 samples is
-the project's own row at every corner, while the 40-sample figure at tt is
-the specification's. The sense input noise is an estimate of the StrongARM
-amplifier before this work (run N) and was not run again on the two-stage
-amplifier.
+meet (README). The figure is averaged over the read bench's quiet cycles 2
+to 11, five writes and five reads of mixed words in which half of the
+written bits flip. Data that flips every written bit and moves every Q bit
+in every read, such as the checkerboard and its inverse written and read
+alternately, draws more and fails the 250 uA limit. The data-line split's
+minimum, 140 mV, is at sf and -40 C, which the project adds to the five
+corners because the PMOS read switch is weakest there. The model bench's own
+read is quiet and stepped at 50 ps, while the read bench's slowest read
+carries a droop and narrowed inputs, so the read bench's access is the longer
+one. The offset sigma of 8 samples is the project's own row at every corner,
+while the 40-sample figure at tt is the specification's. The input noise of
+the two-stage amplifier has not been estimated.
 
 Each corner in full:
 
@@ -300,5 +302,4 @@ Y      ``signoff sim signoff/biolat.toml sense_decision --corner tt,ss,ff,sf,fs`
 G      ``bash .ci/run`` on a clean clone, before the two-stage amplifier                38a03e0    extracted, and model
 P      ``signoff sim`` of snm at five corners, offset with 40 samples and read at tt    db04167    extracted
 H      ``signoff sim signoff/biolat.toml setup_hold --corner tt,ss,ff,sf,fs``           e339b21    none
-N      ``signoff sim signoff/biolat.toml sense_noise --corner tt,ss,ff,sf,fs``          8fe8801    extracted
 =====  ===============================================================================  =========  ====================

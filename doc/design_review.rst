@@ -447,3 +447,23 @@ Findings on the plan for the work beyond the specification
        outside the quiet cycles.
      - The supply current with and without the window on the same tree, in
        the README.
+
+Findings on the datasheet
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The supply current named no data, and the noise row was the
+       StrongARM's.
+     - minor
+     - The datasheet names the mixed data, says full-toggle data fails
+       250 uA, and drops the noise row.
+     - The datasheet's electrical characteristics.

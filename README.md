@@ -98,7 +98,7 @@ the five corners of the specification unless the where column names fewer.
 | droop_shift | within 10 mV | 0.07 mV | ff | -0.20 mV | fs |
 | bitline_split | at least 80 mV | 1345 mV | ss | 1310 mV | ss |
 | read_snm | at least 120 mV | 290 mV | sf | 290 mV | sf |
-| supply_current | at most 250 uA | 249.49 uA | tt | 241.35 uA | tt |
+| supply_current | at most 250 uA | 249.49 uA | tt, the read bench's quiet cycles (mixed data) | 241.35 uA | tt |
 | model_agreement | within 10 % | -3.5 % (model 1.112 ns, macro 1.152 ns) | ff | -7.3 % | ss |
 | offset_sigma_stretch | at most 5 mV | 4.40 mV | 40 samples at tt | 3.08 mV | 40 samples at tt |
 | access_time_stretch | at most 2.5 ns | 2.34 ns | ss | 2.39 ns | ss |
